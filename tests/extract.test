@@ -1,0 +1,133 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here synth.tcl]
+source [file join $here .. tools extract.tcl]
+
+proc drive_levels {phases {gains {15 15 15 14.9 14.7 14.4 13.8 12.5}}} {
+    set levels {}
+    foreach pin {-30 -24 -18 -14 -11 -8 -5 -2} gain $gains phase $phases {
+        lappend levels [dict create pin_dbm $pin gain_db $gain phase_deg $phase pdc_mw 40]
+    }
+    return $levels
+}
+
+proc run_extract {levels args} {
+    set path [makeFile {} drive.dat]
+    synth::drive $path $levels
+    set result [extract::summary [extract::levels [wave::load $path] \
+        [dict merge {-levels 8 -frequency 2.4e9 -cycles 8 -settle 0 -source 50 -load 50 -backoff 20} $args]] \
+        [dict merge {-backoff 20} $args]]
+    removeFile drive.dat
+    return $result
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test extract-1 {gain and P1dB of a known compression curve} -body {
+    set r [run_extract [drive_levels {0 0 0 0 0 0 0 0}]]
+    list [near [dict get $r gain_ss_db] 15 0.01] [near [dict get $r ip1db_dbm] -6 0.02] \
+        [near [dict get $r op1db_dbm] 8 0.02]
+} -result {1 1 1}
+
+test extract-2 {AM-PM takes the largest excursion, not the phase at P1dB} -body {
+    set r [run_extract [drive_levels {0 0.3 1.5 4.0 5.8 3.0 0.6 0.2}]]
+    format %.2f [dict get $r ampm_deg]
+} -result 5.80
+
+test extract-3 {AM-PM is a magnitude, so a negative excursion counts} -body {
+    set r [run_extract [drive_levels {0 -0.3 -1.5 -4.0 -5.8 -3.0 -0.6 -0.2}]]
+    format %.2f [dict get $r ampm_deg]
+} -result 5.80
+
+test extract-4 {worst AM-PM found early or late in the sweep} -body {
+    set early [run_extract [drive_levels {0 4.5 1 1 1 1 1 1}]]
+    set late [run_extract [drive_levels {0 1 1 1 1 4.5 1 1}]]
+    list [format %.2f [dict get $early ampm_deg]] [format %.2f [dict get $late ampm_deg]]
+} -result {4.50 4.50}
+
+test extract-5 {interpolated phase at P1dB counts past the last level below it} -body {
+    set r [run_extract [drive_levels {0 0 0 0 0 0 9 9}]]
+    format %.2f [dict get $r ampm_deg]
+} -result 6.00
+
+test extract-6 {a level past P1dB does not count} -body {
+    set r [run_extract [drive_levels {0 0 0 0 0 0 0 30}]]
+    format %.2f [dict get $r ampm_deg]
+} -result 0.00
+
+test extract-7 {PAE and supply power at P1dB} -body {
+    set r [run_extract [drive_levels {0 0 0 0 0 0 0 0}]]
+    list [format %.2f [dict get $r pae_pct]] [format %.2f [dict get $r pdc_mw]]
+} -result {15.15 40.00}
+
+test extract-8 {P1dB not bracketed fails} -body {
+    run_extract [drive_levels {0 0 0 0 0 0 0 0} {15 15 15 15 15 14.8 14.5 14.2}]
+} -returnCodes error -match glob -result {*not bracketed*}
+
+test extract-9 {lowest level too close to P1dB fails} -body {
+    run_extract [drive_levels {0 0 0 0 0 0 0 0}] -backoff 25
+} -returnCodes error -match glob -result {*below the input P1dB*}
+
+test extract-10 {wrong level count fails} -body {
+    run_extract [drive_levels {0 0 0 0 0 0 0 0}] -levels 7
+} -returnCodes error -match glob -result {*found 8 drive levels*}
+
+test extract-11 {falling drive levels fail} -body {
+    set path [makeFile {} drive.dat]
+    synth::drive $path [lreverse [drive_levels {0 0 0 0 0 0 0 0}]]
+    extract::levels [wave::load $path] {-levels 8 -frequency 2.4e9 -cycles 8 -settle 0 -source 50 -load 50}
+} -returnCodes error -match glob -result {*do not rise*}
+
+test extract-12 {phase sign: an output leading the source is positive} -body {
+    set path [makeFile {} drive.dat]
+    synth::drive $path [drive_levels {10 10 10 10 10 10 10 10}]
+    set rows [extract::levels [wave::load $path] {-levels 8 -frequency 2.4e9 -cycles 8 -settle 0 -source 50 -load 50}]
+    format %.2f [dict get [lindex $rows 0] phase_deg]
+} -result 10.00
+
+test extract-13 {missing file fails} -body {
+    extract::main [list [file join [temporaryDirectory] absent.dat] -levels 8 -frequency 2.4e9]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test extract-14 {truncated file fails} -body {
+    set path [makeFile {} drive.dat]
+    synth::drive $path [drive_levels {0 0 0 0 0 0 0 0}]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 end-30]
+    close $channel
+    extract::main [list $path -levels 8 -frequency 2.4e9]
+} -returnCodes error -match glob -result {*fields*}
+
+test extract-15 {garbled number fails} -body {
+    set path [makeFile "time env emf out pdc\n0 1 0 0 0.04\n1e-12 1 x 0 0.04\n2e-12 1 0 0 0.04\n" drive.dat]
+    extract::main [list $path -levels 8 -frequency 2.4e9]
+} -returnCodes error -match glob -result {*not a number*}
+
+test extract-16 {missing column fails} -body {
+    set path [makeFile "time env emf pdc\n0 1 0 0.04\n1e-12 1 0 0.04\n2e-12 1 0 0.04\n" drive.dat]
+    extract::main [list $path -levels 8 -frequency 2.4e9]
+} -returnCodes error -match glob -result {*no column 'out'*}
+
+test extract-17 {unknown option fails} -body {
+    extract::main [list x.dat -levels 8 -frequency 2.4e9 -cycle 4]
+} -returnCodes error -match glob -result {*unknown option*}
+
+test extract-18 {stress columns give vmax at the top level} -body {
+    set levels {}
+    foreach pin {-30 -24 -18 -14 -11 -8 -5 -2} gain {15 15 15 14.9 14.7 14.4 13.8 12.5} stress {1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7} {
+        lappend levels [dict create pin_dbm $pin gain_db $gain phase_deg 0 pdc_mw 40 stress_m2 $stress stress_m1 0.5]
+    }
+    set path [makeFile {} drive.dat]
+    synth::drive $path $levels -extra {stress_m2 stress_m1}
+    set rows [extract::levels [wave::load $path] {-levels 8 -frequency 2.4e9 -cycles 8 -settle 0 -source 50 -load 50}]
+    format %.2f [dict get [extract::summary $rows {-backoff 20}] vmax_v]
+} -result 1.70
+
+cleanupTests
