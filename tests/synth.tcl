@@ -1,5 +1,9 @@
 # synthetic wrdata files with known answers
-namespace eval synth {}
+namespace eval synth {
+    variable scratch [file join [file dirname [file dirname [file normalize [info script]]]] build tests]
+    file mkdir $scratch
+    tcltest::configure -tmpdir $scratch
+}
 
 proc synth::write {path names rows} {
     set channel [open $path w]

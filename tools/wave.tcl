@@ -2,8 +2,8 @@ namespace eval wave {
     variable pi [expr {acos(-1)}]
 }
 
-# wrdata file with wr_singlescale and wr_vecnames set
-proc wave::load {path {required {}}} {
+# wrdata file with wr_singlescale and wr_vecnames set, scale first
+proc wave::load {path {required {}} {scale time}} {
     if {![file readable $path]} {
         error "wave: cannot read '$path'"
     }
@@ -11,12 +11,12 @@ proc wave::load {path {required {}}} {
     set text [read $channel]
     close $channel
     set lines [split [string trimright $text] \n]
-    if {[llength $lines] < 3} {
+    if {[llength $lines] < 2} {
         error "wave: '$path' holds no samples"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "wave: '$path' does not start with a time column"
+    if {[lindex $names 0] ne $scale} {
+        error "wave: '$path' does not start with a $scale column"
     }
     set count [llength $names]
     set columns [lrepeat $count {}]
@@ -29,7 +29,7 @@ proc wave::load {path {required {}}} {
         }
         set index 0
         foreach value $values {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
                 error "wave: '$path' line $row: '$value' is not a number"
             }
             lset columns $index end+1 $value
@@ -41,9 +41,9 @@ proc wave::load {path {required {}}} {
         dict set data $name $column
     }
     set previous -Inf
-    foreach t [dict get $data time] {
+    foreach t [dict get $data $scale] {
         if {$t <= $previous} {
-            error "wave: '$path' time does not increase at $t"
+            error "wave: '$path' $scale does not increase at $t"
         }
         set previous $t
     }
