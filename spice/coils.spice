@@ -1,0 +1,41 @@
+* interstage transformer and output balun, lumped coils with Q = 10 at 2.4 GHz
+* A centre-tapped winding is two halves coupled by kh. Each half couples to the
+* other winding by kx, so the differential coupling is kx*sqrt(2/(1+kh)) = k,
+* and each half carries half the winding's series loss.
+
+* sized by tools/xfmr.tcl for zin,cg 26.9 - j2.9 ohm per side; C1 (1.28 pF
+* across outp-outn) sits in thrum_pre and C2 (1.38 pF) in thrum_out
+.subckt thrum_xfmr outp outn sp sn vss l1=2.078n l2=1.768n q=10 f0=2.4g k=0.8 kh=0.5
+.param w0='2*3.14159265*f0'
+.param lhalf='l2/(2*(1+kh))'
+.param kx='k*sqrt((1+kh)/2)'
+lpri outp pri1 {l1}
+rpri pri1 outn {w0*l1/q}
+lsecp sp sec1 {lhalf}
+rsecp sec1 vss {w0*l2/q/2}
+lsecn vss sec2 {lhalf}
+rsecn sec2 sn {w0*l2/q/2}
+khalf lsecp lsecn {kh}
+kp lpri lsecp {kx}
+kn lpri lsecn {kx}
+.ends
+
+* 170 ohm differential from 50 ohm with 0.48 pF across dp-dn, of which the
+* drain MIM in thrum_out is 0.42 pF
+.subckt thrum_balun_out dp dn rfout vdd vss l1=5.50n l2=1.617n q=10 f0=2.4g k=0.8 kh=0.5
+.param w0='2*3.14159265*f0'
+.param lhalf='l1/(2*(1+kh))'
+.param kx='k*sqrt((1+kh)/2)'
+lprip dp pri1 {lhalf}
+rprip pri1 vdd {w0*l1/q/2}
+lprin vdd pri2 {lhalf}
+rprin pri2 dn {w0*l1/q/2}
+lsec rfout sec1 {l2}
+rsec sec1 vss {w0*l2/q}
+khalf lprip lprin {kh}
+kp lprip lsec {kx}
+kn lprin lsec {kx}
+
+* secondary tuning, 1.65 pF
+xcsec rfout vss sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4 mf=3 m=3
+.ends
