@@ -6,13 +6,13 @@ source [file join $here synth.tcl]
 source [file join $here .. tools testmode.tcl]
 
 # levels as {pout_dbm detector_error_db}; a square-law reading of 40 mV per mW
-proc test_file {levels} {
+proc test_file {levels {polarity 1}} {
     set rows {}
     foreach level $levels {
         lassign $level pout error
         set reading [expr {0.040 * 10 ** (($pout + $error) / 10.0)}]
         lappend rows [dict create pin_dbm [expr {$pout - 14}] gain_db 14 phase_deg 0 pdc_mw 40 \
-            det [expr {0.9 + $reading}] detref 0.9]
+            det [expr {0.9 + $polarity * $reading}] detref 0.9]
     }
     set path [makeFile {} test.dat]
     synth::drive $path $rows -extra {det detref}
@@ -20,7 +20,7 @@ proc test_file {levels} {
 }
 
 proc run_test {levels args} {
-    set options [dict merge {-levels 6 -frequency 2.4e9 -low -4 -high 6 -calibrate 2 -cycles 8 -settle 0 -load 50} $args]
+    set options [dict merge {-levels 6 -frequency 2.4e9 -low -4 -high 6 -calibrate 2 -cycles 8 -settle 0 -load 50 -polarity 1} $args]
     set data [wave::load [test_file $levels]]
     set rows [testmode::errors [testmode::levels $data $options] $options]
     return [format %.2f [testmode::worst $rows $options]]
@@ -61,9 +61,21 @@ test testmode-8 {calibration at the level nearest 2 dBm} -body {
 
 test testmode-9 {a reading of zero or less fails} -body {
     set data [wave::load [test_file {{-6 0} {-3 0} {0 0} {2 0} {4 0} {7 0}}]]
-    set rows [testmode::levels $data {-levels 6 -frequency 2.4e9 -cycles 8 -settle 0 -load 50}]
+    set rows [testmode::levels $data {-levels 6 -frequency 2.4e9 -cycles 8 -settle 0 -load 50 -polarity 1}]
     lset rows 0 [dict replace [lindex $rows 0] reading_mv -0.1]
     testmode::errors $rows {-calibrate 2}
+} -returnCodes error -match glob -result {*no square-law estimate*}
+
+test testmode-9b {a detector that falls with power reads through polarity -1} -body {
+    set options {-levels 6 -frequency 2.4e9 -low -4 -high 6 -calibrate 2 -cycles 8 -settle 0 -load 50 -polarity -1}
+    set data [wave::load [test_file {{-6 0} {-3 0} {0 -2.5} {2 0} {4 0} {7 0}} -1]]
+    format %.2f [testmode::worst [testmode::errors [testmode::levels $data $options] $options] $options]
+} -result 2.50
+
+test testmode-9c {the wrong polarity leaves readings with no estimate} -body {
+    set options {-levels 6 -frequency 2.4e9 -low -4 -high 6 -calibrate 2 -cycles 8 -settle 0 -load 50 -polarity 1}
+    set data [wave::load [test_file {{-6 0} {-3 0} {0 0} {2 0} {4 0} {7 0}} -1]]
+    testmode::errors [testmode::levels $data $options] $options
 } -returnCodes error -match glob -result {*no square-law estimate*}
 
 test testmode-10 {missing detector column fails} -body {

@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval testmode {
-    variable usage "testmode.tcl FILE -levels N -frequency HZ ?-low DBM? ?-high DBM? ?-calibrate DBM? ?-cycles N? ?-settle S? ?-load OHM?"
-    variable defaults {-levels "" -frequency "" -low -4 -high 6 -calibrate 2 -cycles 8 -settle 0 -load 50}
+    variable usage "testmode.tcl FILE -levels N -frequency HZ ?-low DBM? ?-high DBM? ?-calibrate DBM? ?-cycles N? ?-settle S? ?-load OHM? ?-polarity 1|-1?"
+    variable defaults {-levels "" -frequency "" -low -4 -high 6 -calibrate 2 -cycles 8 -settle 0 -load 50 -polarity 1}
 }
 
 # per level the measured output power and the detector's reading
@@ -14,7 +14,11 @@ proc testmode::levels {data options} {
     if {[llength $steps] != [dict get $options -levels]} {
         error "testmode: found [llength $steps] drive levels, not [dict get $options -levels]"
     }
-    set reading [lmap a [dict get $data det] b [dict get $data detref] {expr {$a - $b}}]
+    set polarity [dict get $options -polarity]
+    if {$polarity ni {1 -1}} {
+        error "testmode: polarity is 1 or -1, not '$polarity'"
+    }
+    set reading [lmap a [dict get $data det] b [dict get $data detref] {expr {$polarity * ($a - $b)}}]
     set rows {}
     foreach step $steps {
         lassign $step t0 t1
