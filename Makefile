@@ -15,3 +15,17 @@ build/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlist
+	tclsh tests/all.tcl
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+		status=$$?; tail -n 60 build/$$(basename $$config .toml).signoff.log; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
+
+drive: netlist
+	signoff sim signoff/thrum.toml drive --corner tt

@@ -1,4 +1,4 @@
-* interstage transformer and output balun, lumped coils with Q = 10 at 2.4 GHz
+* input match and balun, interstage transformer and output balun, lumped coils with Q = 10 at 2.4 GHz
 * A centre-tapped winding is two halves coupled by kh. Each half couples to the
 * other winding by kx, so the differential coupling is kx*sqrt(2/(1+kh)) = k,
 * and each half carries half the winding's series loss.
@@ -38,4 +38,18 @@ kn lprin lsec {kx}
 
 * secondary tuning, 1.65 pF
 xcsec rfout vss sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4 mf=3 m=3
+.ends
+
+* 50 ohm single-ended to the 200 ohm gate side, the predriver's input capacitance absorbed
+.subckt thrum_match_in rfin inp inn vss
+xcp rfin vss sky130_fd_pr__cap_mim_m3_1 W=9.05 L=9.05 MF=1
+lpri rfin pri1 1.77n
+rpri pri1 vss 2.669
+lsa inp sa1 2.41n
+rsa sa1 vss 3.634
+lsb vss sb1 2.41n
+rsb sb1 inn 3.634
+kps lpri lsa 0.8
+kpn lpri lsb 0.8
+kss lsa lsb 0.8
 .ends

@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 2360 470 0 0 {name=l110 lab=nh}
 C {devices/lab_pin.sym} 2400 500 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 2400 470 0 1 {name=l112 lab=vss}
 T {eight units, 200 ua} 2425 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 130 0 0 {name=MH4 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2380 130 0 0 {name=MH4 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

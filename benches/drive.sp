@@ -1,0 +1,72 @@
+drive: stepped 2.4 GHz drive at eight levels, whole driver
+.include spice/coils.spice
+.include spice/thrum_top.spice
+.include benches/socket.spice
+
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+vtest test 0 0
+rload rfout 0 50
+
+* source: eight steps of available power, one carrier cycle of ramp between them
+.param freq=2.4e9 start=1n dwell=25n ramp={1/freq}
+.param p1=-30 p2=-24 p3=-19 p4=-15 p5=-11 p6=-8 p7=-5 p8=-2
+.func emf(p) {sqrt(0.4 * pow(10, p / 10))}
+.func at(k) {start + (k - 1) * dwell}
+venv env 0 pwl(0 0 {start} 0
++ {at(1) + ramp} {emf(p1)} {at(2)} {emf(p1)} {at(2) + ramp} {emf(p2)} {at(3)} {emf(p2)}
++ {at(3) + ramp} {emf(p3)} {at(4)} {emf(p3)} {at(4) + ramp} {emf(p4)} {at(5)} {emf(p4)}
++ {at(5) + ramp} {emf(p5)} {at(6)} {emf(p5)} {at(6) + ramp} {emf(p6)} {at(7)} {emf(p6)}
++ {at(7) + ramp} {emf(p7)} {at(8)} {emf(p7)} {at(8) + ramp} {emf(p8)} {at(9)} {emf(p8)})
+bsource emf 0 v = v(env) * sin(2 * pi * freq * time)
+rsource emf rfin 50
+
+.control
+set num_threads=1
+save env emf rfout vdd vdd#branch l.xtop.xbalun.lprip#branch l.xtop.xbalun.lprin#branch
++ xtop.dp xtop.dn xtop.sp xtop.sn xtop.xout.ap xtop.xout.an xtop.vg1 xtop.vg2 xtop.outp xtop.outn
++ xtop.xpre.gp xtop.xpre.gn xtop.xpre.vdi @m.xtop.xpre.xmh.msky130_fd_pr__pfet_01v8[id]
++ @m.xtop.xpre.xmnp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xtop.xpre.xmnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xtop.xpre.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xtop.xpre.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+tran 4p 201n 0 8p
+let out = v(rfout)
+let pdc = -v(vdd) * i(vdd)
+
+* output stage and predriver
+let avg_iout_ma = 1e3 * (l.xtop.xbalun.lprin#branch - l.xtop.xbalun.lprip#branch)
+let avg_ipre_ma = 1e3 * @m.xtop.xpre.xmh.msky130_fd_pr__pfet_01v8[id]
+let amp_drain_v = v(xtop.dp)
+let amp_primary_v = v(xtop.outp)
+let min_sat_np = v(xtop.outp) - @m.xtop.xpre.xmnp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let min_sat_nn = v(xtop.outn) - @m.xtop.xpre.xmnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let min_sat_pp = v(xtop.xpre.vdi) - v(xtop.outp) - abs(@m.xtop.xpre.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let min_sat_pn = v(xtop.xpre.vdi) - v(xtop.outn) - abs(@m.xtop.xpre.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+
+* device stress, the largest of |vds|, |vgs| and |vgd|
+let vds = abs(v(xtop.dp) - v(xtop.xout.ap))
+let vgs = abs(v(xtop.vg2) - v(xtop.xout.ap))
+let vgd = abs(v(xtop.vg2) - v(xtop.dp))
+let stress_m2p = (vds + vgs + abs(vds - vgs)) / 2
+let stress_m2p = (stress_m2p + vgd + abs(stress_m2p - vgd)) / 2
+let vds = abs(v(xtop.dn) - v(xtop.xout.an))
+let vgs = abs(v(xtop.vg2) - v(xtop.xout.an))
+let vgd = abs(v(xtop.vg2) - v(xtop.dn))
+let stress_m2n = (vds + vgs + abs(vds - vgs)) / 2
+let stress_m2n = (stress_m2n + vgd + abs(stress_m2n - vgd)) / 2
+let vds = abs(v(xtop.xout.ap) - v(xtop.sp))
+let vgs = abs(v(xtop.vg1) - v(xtop.sp))
+let vgd = abs(v(xtop.vg1) - v(xtop.xout.ap))
+let stress_m1p = (vds + vgs + abs(vds - vgs)) / 2
+let stress_m1p = (stress_m1p + vgd + abs(stress_m1p - vgd)) / 2
+let vds = abs(v(xtop.xout.an) - v(xtop.sn))
+let vgs = abs(v(xtop.vg1) - v(xtop.sn))
+let vgd = abs(v(xtop.vg1) - v(xtop.xout.an))
+let stress_m1n = (vds + vgs + abs(vds - vgs)) / 2
+let stress_m1n = (stress_m1n + vgd + abs(stress_m1n - vgd)) / 2
+
+linearize env emf out pdc avg_iout_ma avg_ipre_ma amp_drain_v amp_primary_v min_sat_np min_sat_nn min_sat_pp min_sat_pn stress_m2p stress_m2n stress_m1p stress_m1n
+set wr_singlescale
+set wr_vecnames
+wrdata drive.dat env emf out pdc avg_iout_ma avg_ipre_ma amp_drain_v amp_primary_v min_sat_np min_sat_nn min_sat_pp min_sat_pn stress_m2p stress_m2n stress_m1p stress_m1n
+.endc
+.end

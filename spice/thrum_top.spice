@@ -1,0 +1,31 @@
+* thrum_top: the driver, from the RF input pin to the RF output pin
+
+.subckt thrum_top rfin rfout vdd vss en test_en det detref
+xmatch rfin inp inn vss thrum_match_in
+xpre inp inn outp outn vhdr vdd vss thrum_pre
+xxfmr outp outn sp sn vss thrum_xfmr
+xout sp sn dp dn vg1 vg2 vss thrum_out
+xbalun dp dn rfout vdd vss thrum_balun_out
+xbias en vg1 vg2 vhdr vbdet vdd vss thrum_bias
+xdet dp dn test_en vbdet det detref vdd vss thrum_det
+
+* wire loads
+* estimated from the floorplan: about 0.1 fF/um of metal 4 and 5 over the routes below, plus pad
+* and coil terminals on the RF nets. They stand in for extraction until each block is drawn.
+cwire_inp inp vss 25f
+cwire_inn inn vss 25f
+cwire_outp outp vss 30f
+cwire_outn outn vss 30f
+cwire_sp sp vss 30f
+cwire_sn sn vss 30f
+cwire_dp dp vss 40f
+cwire_dn dn vss 40f
+cwire_vg1 vg1 vss 20f
+cwire_vg2 vg2 vss 20f
+cwire_vhdr vhdr vss 20f
+cwire_vbdet vbdet vss 20f
+cwire_en en vss 10f
+cwire_test test_en vss 10f
+cwire_det det vss 10f
+cwire_detref detref vss 10f
+.ends
