@@ -15,10 +15,11 @@ venv env 0 pwl(0 0 {on} 0 {on + edge} {amplitude} {on + edge + hold} {amplitude}
 bsource emf 0 v = v(env) * sin(2 * pi * freq * time)
 rsource emf rfin 50
 
+.options trtol=1
 .control
 set num_threads=1
 save env rfout
-tran 10p 3.075u
+tran 1n 3.075u
 let out = v(rfout)
 set wr_singlescale
 set wr_vecnames

@@ -21,7 +21,7 @@ save phase vdd vdd#branch xtop.vg1 xtop.vg2 xtop.vhdr xtop.dp xtop.dn xtop.sp xt
 + xtop.xpre.gp xtop.xpre.gn xtop.outp xtop.outn xtop.xpre.vdi
 + @m.xtop.xbias.xma6.msky130_fd_pr__pfet_01v8_lvt[id] l.xtop.xbalun.lprip#branch l.xtop.xbalun.lprin#branch
 tran 1n 11.5u 0 5n
-let iref = -@m.xtop.xbias.xma6.msky130_fd_pr__pfet_01v8_lvt[id]
+let iref = @m.xtop.xbias.xma6.msky130_fd_pr__pfet_01v8_lvt[id]
 let vg1 = v(xtop.vg1)
 let vg2 = v(xtop.vg2)
 let vhdr = v(xtop.vhdr)
@@ -30,7 +30,7 @@ let scm = (v(xtop.sp) + v(xtop.sn)) / 2
 let gcm = (v(xtop.xpre.gp) + v(xtop.xpre.gn)) / 2
 let ocm = (v(xtop.outp) + v(xtop.outn)) / 2
 let vsup = v(xtop.xpre.vdi)
-let iout = l.xtop.xbalun.lprin#branch - l.xtop.xbalun.lprip#branch
+let iout = 1e3 * (l.xtop.xbalun.lprin#branch - l.xtop.xbalun.lprip#branch)
 let idd = -i(vdd)
 
 * off state, en low

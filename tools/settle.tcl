@@ -91,6 +91,10 @@ proc settle::main {arguments} {
         error "usage: $usage"
     }
     set options [wave::options [lrange $arguments 1 end] $defaults $usage]
+    set peak [dict get $options -peak]
+    if {$peak ne "none" && $peak ni [dict get $options -watch]} {
+        dict lappend options -watch $peak
+    }
     set required [list phase [dict get $options -reference] {*}[dict get $options -watch]]
     set data [wave::load [lindex $arguments 0] $required]
     set rows [measure $data $options]
