@@ -47,6 +47,8 @@ ac lin 1 2.4g 2.4g
 let ypre = 1 / (v(outp) - v(outn))
 let rout = 0.5 / real(ypre)
 echo "rout_ohm = $&rout"
+let rout_over_zin = rout / ac1.zin
+echo "rout_over_zin = $&rout_over_zin"
 
 * share of the inverters' current that reaches the transformer at resonance
 let ratio = real(ac1.yprimary) / (real(ac1.yprimary) + real(ypre))

@@ -36,3 +36,91 @@ Quiescent current off its replica ratio
 MIM corners detune both tanks
    The 11% MIM spread moves the drain load to 151 - j37 or 166 + j42 ohm, which raises AM-PM at the
    ss corners.
+
+Predriver
+---------
+
+Standard pMOS does not fit the stack
+   A ``pfet_01v8`` at L = 0.15 um passes only 20 uA per 10 um at ss_cold and 1.62 V, because its
+   threshold is near 1 V there. The pMOS is ``pfet_01v8_lvt`` at L = 0.35 um, 3 times the nMOS
+   width. Its gate capacitance dominates the input, and 3 times rather than 4 to 5 times keeps Cin
+   flattest with drive.
+
+Header drop with the planned vhdr
+   With vhdr from a 4 um diode at 200 uA, the 200 um header held the predriver to 2.0 mA per
+   inverter at ss_cold and 3.5 mA at tt, with 0.4 to 0.5 V across it. At L = 0.15 um the diode sees
+   its whole Vgs as Vds while the header sees half of that, so channel-length modulation alone
+   lowers the mirror ratio from 50 to about 34. The header is now 600 um and the diode 8 um, which
+   lets 9.4 mA through at tt with 0.43 V across the header. The current at the slow corners is still
+   below 3.5 mA per inverter, and a replica loop that holds the header fully on below its cap is the
+   planned fix.
+
+Predriver compresses before the output stage
+   At 3.5 mA per inverter the predriver compressed by 1.4 to 2.3 dB at the planned 7.8 mA peak
+   load current, so the chain's P1dB was 3.4 dBm at tt. The header change above raised the current
+   to 9.4 mA, and P1dB to 6.7 dBm.
+
+Slow self-bias
+   With Rf of 20 kohm the bias loop settled with a 12 ns time constant, and 5 ns drive levels read
+   2.8 deg of AM-PM against 0.8 deg settled. Rf is 10 kohm (6 ns), and ``drive`` dwells 25 ns at
+   each level.
+
+Over-neutralised gates
+   Cn of 160 fF gave a negative conductance at the gates. Cn is 64 fF, at the null of the
+   gate-to-output feedback.
+
+First input match
+   A 0.8 pF coupling capacitor left S11 at -1.7 dB. The coupling capacitors are 4 pF, about 3 times
+   the gate capacitance, and the match was fitted again to one shunt capacitor and the coupled
+   coils.
+
+Primary tuning capacitor
+   The first predriver carried 0.1 pF across its outputs, sized for a different primary. The
+   transformer needs 1.28 pF across outp and outn in all, so C1 is 0.99 pF beside the drains' own
+   0.27 pF.
+
+Bias
+----
+
+Standard pMOS in the bias does not fit 1.62 V
+   ``pfet_01v8`` at L of 0.35 um or more needs 1.0 to 1.45 V of gate drive. Every pMOS of the bias is
+   ``pfet_01v8_lvt``.
+
+Start-up stays on
+   The first start-up pull-up overpowered its pull-down, so the start-up device kept injecting and
+   the reference reached 16 uA more than designed at ff_cold. The pull-up is 0.42/10 and the
+   pull-down 4 um wide.
+
+Core voltage moved with drain voltages
+   With L = 1 um core pMOS, their unequal drain voltages moved the core voltage from 0.746 to
+   0.814 V over the corners. At L = 4 um it holds within 1.4%.
+
+Constant-gm current spreads too far
+   The core's current spreads 0.69 to 1.43 times over the corners, which would put M1 at 1.7 to
+   3.6 mA. Every output is now copied from the current that a loop forces through a
+   ``res_high_po``, with the core's gate voltage across it, so the spread is that of the resistor,
+   about 16%.
+
+Replica without the cascode's drain voltage
+   A diode-connected replica gave 1.67 to 2.42 mA in M1, because its Vds differs from M1's. The
+   replica is one M1 finger under one M2 finger whose gate is vg2, so it sees M1's drain voltage.
+
+Detector
+--------
+
+Detector bias too low for square law
+   At 1.5 uA per device the reading grew 15 times over 10 dB, not 10 times. Each device carries
+   about 8 uA.
+
+Reading too small at ff_hot
+   The reading at -4 dBm was 23 mV at ff_hot. The attenuation was raised to about 0.6 and the load
+   resistor raised.
+
+Slow filter
+   Only 93 to 95% of a step had settled at 2 ns. The gate bias resistors were cut to about 4.5 kohm
+   and the filter capacitors reduced, so 98.7% settles.
+
+Reading falls with power
+   The nMOS pair pulls DET down through its load, so DET falls below DETREF as the output power
+   rises. A pMOS mirror to turn it round hurt the offset and the 2 ns settling. The test procedure
+   reads DETREF - DET instead.

@@ -130,4 +130,21 @@ test extract-18 {stress columns give vmax at the top level} -body {
     format %.2f [dict get [extract::summary $rows {-backoff 20}] vmax_v]
 } -result 1.70
 
+test extract-19 {saturation margin is the least up to P1dB, either device} -body {
+    set results {}
+    foreach order {{0.3 0.1} {0.1 0.3}} {
+        lassign $order first second
+        set levels {}
+        foreach pin {-30 -24 -18 -14 -11 -8 -5 -2} gain {15 15 15 14.9 14.7 14.4 13.8 12.5} margin {0.5 0.5 0.5 0.4 0.3 0.2 -0.4 -0.9} {
+            lappend levels [dict create pin_dbm $pin gain_db $gain phase_deg 0 pdc_mw 40 \
+                min_sat_n [expr {$margin + $first}] min_sat_p [expr {$margin + $second}]]
+        }
+        set path [makeFile {} drive.dat]
+        synth::drive $path $levels -extra {min_sat_n min_sat_p}
+        set rows [extract::levels [wave::load $path] {-levels 8 -frequency 2.4e9 -cycles 8 -settle 0 -source 50 -load 50}]
+        lappend results [format %.3f [dict get [extract::summary $rows {-backoff 20}] sat_margin_v]]
+    }
+    set results
+} -result {-0.100 -0.100}
+
 cleanupTests

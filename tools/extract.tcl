@@ -98,6 +98,16 @@ proc extract::summary {rows options} {
             }
         }
     }
+    set margins {}
+    foreach row [lrange $rows 0 $k-1] {
+        lappend margins {*}[dict values [dict filter $row key min_sat_*]]
+    }
+    dict for {name value} [dict filter $below key min_sat_*] {
+        lappend margins [wave::between $ip1db $x0 $x1 $value [dict get $above $name]]
+    }
+    if {[llength $margins]} {
+        dict set result sat_margin_v [tcl::mathfunc::min {*}$margins]
+    }
     set stress [dict filter [lindex $rows end] key stress_*]
     if {[dict size $stress]} {
         dict set result vmax_v [tcl::mathfunc::max {*}[dict values $stress]]
