@@ -37,7 +37,8 @@ First review
      - blocks ampm, op1db
      - Primary swing 0.3 V or less at P1dB: Gi 1.2 to 1.5, Zin,CG + Req 15 to 20 ohm, predriver at
        least 3.5 mA per inverter at the slow corners.
-     - ``drive`` prints each predriver device's least Vds - Vdsat at every level.
+     - ``drive`` prints each predriver device's least Vds - Vdsat at every level, held at tt and
+       ss_hot by the project's row saturation.
      - yes
    * - 3
      - With Rf setting the match, the shunt-feedback stage's output resistance is near Zin, so only
@@ -45,8 +46,8 @@ First review
      - degrades gain
      - A ``res_high_po`` shunt across the gates sets the gate-side resistance. Rf is 10 kohm or more
        and sets only the bias.
-     - ``pre`` prints the output resistance against Zin, and ``sp`` the primary-to-inverter current
-       ratio.
+     - ``pre`` prints the output resistance over Zin and the share of the inverters' current that
+       reaches the transformer, held by the project's rows output_resistance and current_share.
      - yes
    * - 4
      - The impedance-inverter relations hold only while Zin,CG is small against w L2. An exact solve
@@ -78,9 +79,12 @@ First review
    * - 7
      - A settling time against the final value passes a dead reference whose leakage follows VDD.
      - false pass
-     - The reference current must end above an absolute minimum. A dead reference gives no value.
-     - tcltest settle-4 on a flat leakage waveform. The no_startup fault is not built yet.
-     - partly
+     - The reference current must end above an absolute minimum. A dead reference, or a node still
+       moving at the end of the watch, is held to the whole 3 us watch, so the 2 us row fails with a
+       figure rather than a missing one, and the planted fault counts as caught.
+     - tcltests settle-4, settle-5 and settle-5b, and the planted fault no_startup, which fails
+       spec:startup at every corner.
+     - yes
    * - 8
      - mu comes from the RFIN to RFOUT two-port, and the baluns pass no common mode, so a
        common-mode oscillation of the cascode changes no row.
@@ -93,14 +97,15 @@ First review
      - A clocked power-up sequencer needs a clock that a tester with one CW source does not have.
      - blocks test mode
      - No clocked logic. EN and TEST_EN are static pins and the stages follow the reference.
-     - ``startup`` prints the output-stage current's peak against its final value.
+     - ``startup`` prints the output-stage current's peak against its final value, held to 1.2 by
+       the project's row startup_overshoot.
      - yes
    * - 10
      - With vg2 = VDD - 0.4 V at ff_hot, a cut-off side's M2 sees about 2.03 V at the top level.
      - device stress
      - vg2 rises from VDD - 0.4 V at 1.62 V to VDD - 0.25 V at 1.98 V. A goal holds vmax_v to
        1.98 V.
-     - ``drive`` prints vmax_v at every corner.
+     - ``drive`` prints vmax_v at every corner, held by the project's row stress.
      - yes
    * - 11
      - The first plan's runs added up to 12,000 to 13,000 CPU seconds.
@@ -144,7 +149,7 @@ Second review
      - unseen fault
      - ``startup`` holds EN low at settled VDD, reads the off-state supply current, vhdr and vg1,
        raises EN and applies the settling limit to that event too. The worse time is reported.
-     - ``startup`` bench.
+     - ``startup`` bench, and the project's rows off_current, off_header and off_gate.
      - yes
    * - 4
      - settle_us omits the predriver's own self-biased nodes, whose common mode reaches no output,

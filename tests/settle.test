@@ -36,6 +36,17 @@ proc startup_file {events args} {
     return $path
 }
 
+proc notes {path args} {
+    set options [dict merge {-reference iref -minimum 90e-6 -watch {vg1 vcm} -band 0.02 -floor 0.005 -window 3e-6 -tail 1e-7 -hold 5e-7 -peak none} $args]
+    set found {}
+    foreach row [settle::measure [wave::load $path] $options] {
+        if {[dict get $row note] ne ""} {
+            lappend found [format "%s %.2f %s" [dict get $row name] [dict get $row settle_us] [dict get $row note]]
+        }
+    }
+    return $found
+}
+
 proc run_settle {path args} {
     set options [dict merge {-reference iref -minimum 90e-6 -watch {vg1 vcm} -band 0.02 -floor 0.005 -window 3e-6 -tail 1e-7 -hold 5e-7 -peak none} $args]
     set rows [settle::measure [wave::load $path] $options]
@@ -56,17 +67,20 @@ test settle-3 {the worse of two events, in either order} -body {
     list [format %.2f $a] [format %.2f $b]
 } -result {1.17 1.17}
 
-test settle-4 {a dead reference whose leakage settles gives no value} -body {
-    run_settle [startup_file {{1e-6 100e-9 100e-9}} -reference 1e-9]
-} -returnCodes error -match glob -result {*iref ends at*below*}
+test settle-4 {a dead reference whose leakage settles is held to the whole watch} -body {
+    set path [startup_file {{1e-6 100e-9 100e-9}} -reference 1e-9]
+    list [format %.2f [run_settle $path]] [notes $path]
+} -result {3.00 {{iref 3.00 iref ends at 1e-09, below 90e-6}}}
 
-test settle-5 {a node still moving at the end gives no value} -body {
-    run_settle [startup_file {{1e-6 100e-9 2e-6}}]
-} -returnCodes error -match glob -result {*vg1 is still moving*}
+test settle-5 {a node still moving at the end is held to the whole watch} -body {
+    set path [startup_file {{1e-6 100e-9 2e-6}}]
+    list [format %.2f [run_settle $path]] [notes $path]
+} -result {3.00 {{vg1 3.00 vg1 is still moving at the end of the watch}}}
 
-test settle-5b {a node drifting through the end of the watch gives no value} -body {
-    run_settle [startup_file {{1e-6 100e-9 100e-9}} -drift 2e6]
-} -returnCodes error -match glob -result {*vg1 is still moving*}
+test settle-5b {a node drifting through the end of the watch is held to the whole watch} -body {
+    set path [startup_file {{1e-6 100e-9 100e-9}} -drift 2e6]
+    list [format %.2f [run_settle $path]] [notes $path]
+} -result {3.00 {{vg1 3.00 vg1 is still moving at the end of the watch}}}
 
 test settle-6 {a falling marker is no event} -body {
     run_settle [startup_file {{1e-6 100e-9 100e-9}} -falling 1]

@@ -50,14 +50,6 @@ proc settle::measure {data options} {
             if {$name ne $reference && $band < [dict get $options -floor]} {
                 set band [dict get $options -floor]
             }
-            set low [wave::extreme min $times $column [expr {$end - $tail}] $end]
-            set high [wave::extreme max $times $column [expr {$end - $tail}] $end]
-            if {$high - $low > $band} {
-                error "settle: $name is still moving at the end of the watch after event $index"
-            }
-            if {$name eq $reference && $final < [dict get $options -minimum]} {
-                error "settle: $name ends at [format %.4g $final] after event $index, below [dict get $options -minimum]"
-            }
             set last $event
             set peak $final
             foreach t $times v $column {
@@ -74,11 +66,20 @@ proc settle::measure {data options} {
                     set peak $v
                 }
             }
-            if {$last > $end - [dict get $options -hold]} {
-                error "settle: $name is still moving at the end of the watch after event $index"
+            set low [wave::extreme min $times $column [expr {$end - $tail}] $end]
+            set high [wave::extreme max $times $column [expr {$end - $tail}] $end]
+            set note ""
+            if {$high - $low > $band || $last > $end - [dict get $options -hold]} {
+                set note "$name is still moving at the end of the watch"
+            } elseif {$name eq $reference && $final < [dict get $options -minimum]} {
+                set note "$name ends at [format %.4g $final], below [dict get $options -minimum]"
+            }
+            # a node that never settles is held to the whole watch, which fails any limit inside it
+            if {$note ne ""} {
+                set last $end
             }
             lappend rows [dict create event $index name $name final $final \
-                settle_us [expr {1e6 * ($last - $event)}] peak $peak]
+                settle_us [expr {1e6 * ($last - $event)}] peak $peak note $note]
         }
     }
     return $rows
@@ -100,10 +101,10 @@ proc settle::main {arguments} {
     set rows [measure $data $options]
     set worst 0.0
     set ratio 0.0
-    puts "event  node  final  settle_us"
+    puts "event  node  final  settle_us  note"
     foreach row $rows {
         dict with row {
-            puts [format "%d  %s  %.4g  %.3f" $event $name $final $settle_us]
+            puts [format "%d  %s  %.4g  %.3f  %s" $event $name $final $settle_us $note]
             set worst [expr {max($worst, $settle_us)}]
             if {$name eq [dict get $options -peak] && $final > 0} {
                 set ratio [expr {max($ratio, $peak / $final)}]
