@@ -147,4 +147,9 @@ test extract-19 {saturation margin is the least up to P1dB, either device} -body
     set results
 } -result {-0.100 -0.100}
 
+test extract-20 {the command exits 1 with its message on a missing file} -body {
+    set tool [file join $here .. tools extract.tcl]
+    list [catch {exec [info nameofexecutable] $tool [file join [temporaryDirectory] absent.dat] -levels 8 -frequency 2.4e9} message] $message
+} -match glob -result {1 *cannot read*}
+
 cleanupTests

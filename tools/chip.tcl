@@ -32,18 +32,12 @@ proc chip::measure {data options} {
 proc chip::main {arguments} {
     variable usage
     variable defaults
-    if {[llength $arguments] < 1} {
-        error "usage: $usage"
-    }
-    set options [wave::options [lrange $arguments 1 end] $defaults $usage]
-    dict for {name value} [measure [wave::load [lindex $arguments 0] {env out}] $options] {
+    lassign [wave::command $arguments $defaults $usage] path options
+    dict for {name value} [measure [wave::load $path {env out}] $options] {
         puts [format "%s = %.6g" $name $value]
     }
 }
 
 if {[info script] eq $::argv0} {
-    if {[catch {chip::main $::argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    wave::run chip::main
 }

@@ -131,18 +131,12 @@ proc extract::report {rows result} {
 proc extract::main {arguments} {
     variable usage
     variable defaults
-    if {[llength $arguments] < 1} {
-        error "usage: $usage"
-    }
-    set options [wave::options [lrange $arguments 1 end] $defaults $usage]
-    set data [wave::load [lindex $arguments 0] {env emf out pdc}]
+    lassign [wave::command $arguments $defaults $usage] path options
+    set data [wave::load $path {env emf out pdc}]
     set rows [levels $data $options]
     report $rows [summary $rows $options]
 }
 
 if {[info script] eq $::argv0} {
-    if {[catch {extract::main $::argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    wave::run extract::main
 }

@@ -88,16 +88,13 @@ proc settle::measure {data options} {
 proc settle::main {arguments} {
     variable usage
     variable defaults
-    if {[llength $arguments] < 1} {
-        error "usage: $usage"
-    }
-    set options [wave::options [lrange $arguments 1 end] $defaults $usage]
+    lassign [wave::command $arguments $defaults $usage] path options
     set peak [dict get $options -peak]
     if {$peak ne "none" && $peak ni [dict get $options -watch]} {
         dict lappend options -watch $peak
     }
     set required [list phase [dict get $options -reference] {*}[dict get $options -watch]]
-    set data [wave::load [lindex $arguments 0] $required]
+    set data [wave::load $path $required]
     set rows [measure $data $options]
     set worst 0.0
     set ratio 0.0
@@ -118,8 +115,5 @@ proc settle::main {arguments} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[catch {settle::main $::argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    wave::run settle::main
 }

@@ -56,19 +56,13 @@ proc sparam::measure {data options} {
 proc sparam::main {arguments} {
     variable usage
     variable defaults
-    if {[llength $arguments] < 1} {
-        error "usage: $usage"
-    }
-    set options [wave::options [lrange $arguments 1 end] $defaults $usage]
-    set data [wave::load [lindex $arguments 0] {s11r s11i s12r s12i s21r s21i s22r s22i} frequency]
+    lassign [wave::command $arguments $defaults $usage] path options
+    set data [wave::load $path {s11r s11i s12r s12i s21r s21i s22r s22i} frequency]
     dict for {name value} [measure $data $options] {
         puts [format "%s = %.6g" $name $value]
     }
 }
 
 if {[info script] eq $::argv0} {
-    if {[catch {sparam::main $::argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    wave::run sparam::main
 }

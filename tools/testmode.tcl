@@ -90,11 +90,8 @@ proc testmode::worst {rows options} {
 proc testmode::main {arguments} {
     variable usage
     variable defaults
-    if {[llength $arguments] < 1} {
-        error "usage: $usage"
-    }
-    set options [wave::options [lrange $arguments 1 end] $defaults $usage]
-    set data [wave::load [lindex $arguments 0] {env out det detref}]
+    lassign [wave::command $arguments $defaults $usage] path options
+    set data [wave::load $path {env out det detref}]
     set rows [errors [levels $data $options] $options]
     puts "level  pout_dbm  reading_mv  estimate_dbm  error_db"
     set k 0
@@ -108,8 +105,5 @@ proc testmode::main {arguments} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[catch {testmode::main $::argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    wave::run testmode::main
 }

@@ -208,3 +208,19 @@ proc wave::options {arguments defaults usage} {
     }
     return $options
 }
+
+# FILE, then options: returns {file options}
+proc wave::command {arguments defaults usage} {
+    if {[llength $arguments] < 1} {
+        error "usage: $usage"
+    }
+    return [list [lindex $arguments 0] [options [lrange $arguments 1 end] $defaults $usage]]
+}
+
+# a tool run from the shell exits 1 with its message on any failure
+proc wave::run {main} {
+    if {[catch {$main $::argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
