@@ -60,6 +60,13 @@ Predriver compresses before the output stage
    load current, so the chain's P1dB was 3.4 dBm at tt. The header change above raised the current
    to 9.4 mA, and P1dB to 6.7 dBm.
 
+Inverter off its cancellation point
+   With the pMOS halved to 300 um per side, AM-PM at tt fell from 1.73 to 0.84 deg and at ss_hot
+   from 4.01 to 2.25 deg (``drive``, schematic), while P1dB fell by 2.3 dB. The first cut's 3 to 1
+   width ratio therefore does not sit where the nMOS and pMOS capacitance swings cancel, and the
+   AM-PM that remains comes from elsewhere in the chain. The ratio is to be set again from the
+   Cgg(V) sweep with the drive bench, and the planted fault pmos_half waits for it.
+
 Slow self-bias
    With Rf of 20 kohm the bias loop settled with a 12 ns time constant, and 5 ns drive levels read
    2.8 deg of AM-PM against 0.8 deg settled. Rf is 10 kohm (6 ns), and ``drive`` dwells 25 ns at
