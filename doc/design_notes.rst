@@ -37,6 +37,23 @@ MIM corners detune both tanks
    The 11% MIM spread moves the drain load to 151 - j37 or 166 + j42 ohm, which raises AM-PM at the
    ss corners.
 
+Tanks tuned low
+   Gain peaked at 2.20 to 2.25 GHz at the ss corners, 1.5 dB above the 2.4 GHz figure at ss_hot, and
+   at 2.30 GHz at tt. C2 is now 1.22 pF and the output secondary's MIM 1.35 pF, which moves the peak to
+   2.30 GHz at ss and 2.40 GHz at tt and adds 1 dB at ss_hot.
+
+Drain stress at the top drive level
+   With 2 dB more gain than the row at the cold corners, M2's Vds reached 2.05 to 2.2 V at the top drive
+   level. vg2 is now 0.15 V below VDD at every supply, and the gate-side resistance about 160 ohm, which
+   gives up 0.5 dB of gain.
+
+Output-stage current follows the resistor
+   The resistor-defined reference gave 1.45 times more current at ff than at ss_hot, so PAE at ff_hot
+   stayed at 8.7%, and cutting the current raised AM-PM at ss_hot to 7.5 deg. MV2 now takes
+   (VDD - Vgs) / RS from the replica against a wider MG1, so M1 carries 1.9 to 2.4 mA over the corners.
+   The current then moves 8% for 50 mV of supply, and rises 19% during the supply ramp before it
+   settles.
+
 Predriver
 ---------
 
@@ -51,9 +68,38 @@ Header drop with the planned vhdr
    inverter at ss_cold and 3.5 mA at tt, with 0.4 to 0.5 V across it. At L = 0.15 um the diode sees
    its whole Vgs as Vds while the header sees half of that, so channel-length modulation alone
    lowers the mirror ratio from 50 to about 34. The header is now 600 um and the diode 8 um, which
-   lets 9.4 mA through at tt with 0.43 V across the header. The current at the slow corners is still
-   below 3.5 mA per inverter, and a replica loop that holds the header fully on below its cap is the
-   planned fix.
+   lets 9.4 mA through at tt with 0.43 V across the header. The current at the slow corners was still
+   below 3.5 mA per inverter. vhdr now comes from a loop around a 1/20 replica of the header and one
+   inverter in the bias, so the header opens below the cap and caps above it.
+
+Inverter too weak at ss_cold
+   At ss_cold the header dropped only 0.13 V: the inverter itself carried 2.6 mA at 1.49 V, and would
+   carry 4.2 mA with the header fully on. The nMOS is now 300 um, which lowers vm and adds 0.5 to 0.8 dB
+   of gain, and the predriver draws 7.0 mA at ss_cold.
+
+Gain falls with temperature
+   At one predriver current the gain falls 2.7 dB from -40 to 85 C, as the mobility falls. The cap takes
+   85% of its current from the constant-gm core, which rises 1.4 times from cold to hot, and 15% from the
+   resistor reference. The predriver draws 7.0 mA at ss_cold, 10.2 at ss_hot, 11.0 at tt, 11.4 at
+   ff_cold and 16.4 at ff_hot, above the planned 10 mA cap.
+
+Capped predriver compresses early
+   Held at 12 mA by a saturated header, the predriver at ff_hot ran at vdi = 1.19 V and P1dB fell from
+   7.1 to 5.3 dBm. The gain curve is soft there, so 0.4 dB more compression at one level moves P1dB by
+   1.8 dB. At the fast corners P1dB rises faster with the predriver current than the supply power does,
+   so PAE there rises with the cap, which is why ff_hot keeps 16 mA.
+
+AM-PM at typical traded for the corners
+   The retuning that met gain, P1dB and PAE at the slow and hot corners raised AM-PM at tt from 1.73
+   to 3.54 deg (``signoff run``, schematic), so the 2 deg stretch row is missed there. The binding
+   5 deg row holds, at 4.64 deg at ss_hot and 4.49 deg in the worst of eight mismatch samples at tt.
+
+pMOS leaves saturation before P1dB
+   In a self-biased inverter each device's Vds equals its Vgs, so its margin at rest is about its
+   threshold, and the lvt pMOS ran out first: -0.017 V at tt and -0.028 V at ss_hot at P1dB. The pMOS
+   bulks now sit at VDD, so the header drop raises the pMOS threshold, and RUP and RUN from vdi hold
+   each gate about 70 mV above its drain through Rf. The replica carries the same pair. The margins
+   are +0.056 V at tt and +0.016 V at ss_hot.
 
 Predriver compresses before the output stage
    At 3.5 mA per inverter the predriver compressed by 1.4 to 2.3 dB at the planned 7.8 mA peak
@@ -88,6 +134,12 @@ Primary tuning capacitor
 
 Bias
 ----
+
+Header loop sense out of step with the replica
+   A pMOS copy of the replica inverter feeding vhdr directly lost its Vds at ff_hot, 0.27 V, and the loop
+   did not cap. An nMOS copy beside the replica's nMOS saw 1 V more Vds, and DIBL moved its ratio from
+   0.49 to 0.91 over the corners. The sense pMOS MR4 now drains into a long nMOS diode whose Vgs sits
+   near vmr, so both see one Vds, and the main predriver carries 39 to 40 times the replica.
 
 Standard pMOS in the bias does not fit 1.62 V
    ``pfet_01v8`` at L of 0.35 um or more needs 1.0 to 1.45 V of gate drive. Every pMOS of the bias is

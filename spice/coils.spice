@@ -4,7 +4,8 @@
 * and each half carries half the winding's series loss.
 
 * sized by tools/xfmr.tcl for zin,cg 26.9 - j2.9 ohm per side; C1 (1.28 pF
-* across outp-outn) sits in thrum_pre and C2 (1.38 pF) in thrum_out
+* across outp-outn) sits in thrum_pre and C2 (1.22 pF, retuned
+* upwards) in thrum_out
 .subckt thrum_xfmr outp outn sp sn vss l1=2.078n l2=1.768n q=10 f0=2.4g k=0.8 kh=0.5
 .param w0='2*3.14159265*f0'
 .param lhalf='l2/(2*(1+kh))'
@@ -36,8 +37,8 @@ khalf lprip lprin {kh}
 kp lprip lsec {kx}
 kn lprin lsec {kx}
 
-* secondary tuning, 1.65 pF
-xcsec rfout vss sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4 mf=3 m=3
+* secondary tuning, 1.35 pF, centred above 2.4 GHz so that the ss corners keep their gain
+xcsec rfout vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 mf=3 m=3
 .ends
 
 * 50 ohm single-ended to the 200 ohm gate side, the predriver's input capacitance absorbed
