@@ -103,8 +103,9 @@ First review
    * - 10
      - With vg2 = VDD - 0.4 V at ff_hot, a cut-off side's M2 sees about 2.03 V at the top level.
      - device stress
-     - vg2 rises from VDD - 0.4 V at 1.62 V to VDD - 0.25 V at 1.98 V. A goal holds vmax_v to
-       1.98 V.
+     - The plan raised vg2 from VDD - 0.4 V at 1.62 V to VDD - 0.25 V at 1.98 V. Once the gain rose,
+       that still left 2.05 to 2.2 V, so vg2 now sits 0.15 V below VDD at every supply. A project row
+       holds vmax_v to 1.98 V.
      - ``drive`` prints vmax_v at every corner, held by the project's row stress.
      - yes
    * - 11
@@ -159,3 +160,22 @@ Second review
        after a small supply step that disturbs every common mode.
      - ``startup`` bench.
      - yes
+
+Changes since the reviews
+-------------------------
+
+The first cut met every binding row at tt but missed gain, P1dB and PAE at the slow and hot
+corners. The changes below met them, and are recorded in the design notes with their causes. They
+move the plan's budgets and the bias block's structure, and have not been through a review of their
+own. The next review takes them with the drawn cores.
+
+- The interstage current gain is 0.96, not 1.2 to 1.5, because a plain common-gate stage keeps
+  Zin,CG at 21 ohm or more. The predriver carries the gain instead.
+- vhdr comes from a loop around a replica of the header and one inverter. The header caps above
+  the replica's current and is fully on below it. The cap takes most of its current from the
+  constant-gm core, so it rises with temperature, and the predriver draws 7.0 mA at ss_cold and
+  16.4 mA at ff_hot, above the planned 10 mA cap.
+- vg2 is 0.15 V below VDD at every supply.
+- vg1's replica current falls as VDD rises, so M1 carries 1.9 to 2.4 mA per side over the corners.
+- The predriver pMOS bulks sit at VDD, and a pull-up from the header node to each gate holds the
+  gates about 70 mV above the drains.

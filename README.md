@@ -4,9 +4,9 @@ thrum-driver is a 2.4 GHz differential PA driver IP for a SKY130 radio transceiv
 inverters, self-biased in class A through `res_high_po` feedback resistors, drives a common-gate
 cascode output stage through a doubly-tuned interstage transformer. The nMOS and pMOS gate
 capacitances of each inverter swing in opposite directions with drive, so the input capacitance
-stays nearly constant and the AM-PM that it would cause through the input network cancels. A
-constant-gm reference biases the stages, and a square-law detector with a DC replica lets a tester
-with one CW source and a DC voltmeter grade gain and compression. EN and TEST_EN are static pins,
+stays nearly constant and the AM-PM that it would cause through the input network cancels. A bias
+block with a constant-gm core and start-up sets every stage's current, and a square-law detector
+with a DC replica lets a tester with one CW source and a DC voltmeter grade gain and compression. EN and TEST_EN are static pins,
 and the IP holds no clocked logic.
 
 ```
@@ -22,7 +22,61 @@ script and the stepped-drive extractor. No block is drawn yet.
 
 ## Results
 
-RESULTS
+Every figure below comes from one `signoff run signoff/thrum.toml` on the schematic netlists,
+with junction areas and estimated wire loads, at the five corners of the limits file (tt at
+1.8 V and 27 C, ss and ff at 1.62 V and 1.98 V, -40 and 85 C). No block is drawn, so no figure
+comes from an extracted layout, and the behavioural model does not exist yet. The typical column
+is the tt run. The worst column is the worst of the five corners, or of the fixed-seed mismatch
+samples at tt for the two mismatch rows.
+
+| Row | Limit | Typical | Worst | Where | Bench |
+|---|---|---|---|---|---|
+| Small-signal gain at 2.4 GHz | at least 12 dB | 13.65 dB | 12.69 dB | ss_hot | `sp` |
+| Output P1dB into 50 ohm | at least 6 dBm | 8.54 dBm | 6.27 dBm | ss_cold | `drive` |
+| AM-PM from 20 dB back-off to P1dB | at most 5 deg | 3.54 deg | 4.64 deg | ss_hot | `drive` |
+| PAE at P1dB | at least 10% | 14.6% | 11.2% | ff_hot | `drive` |
+| Supply power at P1dB drive (tt only) | at most 50 mW | 46.3 mW | | | `drive` |
+| Test-mode estimate error, -4 to 6 dBm | at most 1.5 dB | 0.32 dB | 0.46 dB | ff_cold | `test` |
+| Test-mode error with mismatch, 16 samples | at most 1.5 dB | | 0.50 dB | tt | `test` |
+| AM-PM with mismatch, 8 samples | at most 5 deg | | 4.49 deg | tt | `drive` |
+| Model against transistors, AM-PM at P1dB | at most 1 deg | not built | | | |
+| Whole circuit from power-up, -10 dBm in | at least 1 dBm | 3.57 dBm | 2.56 dBm | ss_hot | `chip` |
+| Least mu, 0.1 to 12 GHz | at least 1 | 1.019 | 1.013 | ss_cold | `sp` |
+| Output with no RF after power-up | at most -50 dBm | -135.5 dBm | -132.3 dBm | ss_cold | `chip` |
+| Start-up settling, supply ramp, EN and supply step | at most 2 us | 0.32 us | 0.41 us | ss_hot | `startup` |
+| AM-PM at tt, stretch | at most 2 deg | 3.54 deg, missed | | | `drive` |
+| ACPR, 20 tones at 6 dB back-off, stretch | at most -30 dBc | not built | | | |
+
+The project's own rows hold budgets of the plan and cases of its design reviews.
+
+| Row | Limit | Typical | Worst | Where | Bench |
+|---|---|---|---|---|---|
+| Output-stage device stress at the top drive level | at most 1.98 V | 1.89 V | 1.97 V | ss_cold | `drive` |
+| Predriver Vds - Vdsat up to P1dB (tt, ss_hot) | at least 0 V | 0.056 V | 0.016 V | ss_hot | `drive` |
+| Share of the inverters' current into the transformer | at least 0.67 | 0.78 | 0.70 | ff_hot | `pre` |
+| Predriver output resistance over transformer input resistance | at least 2 | 3.63 | 2.34 | ff_hot | `pre` |
+| Supply current with EN low | at most 20 uA | 0.48 uA | 9.1 uA | ff_hot | `startup` |
+| Header gate below VDD with EN low | at most 10 mV | 0.005 mV | 0.008 mV | ss_cold | `startup` |
+| vg1 with EN low | at most 10 mV | 0.005 mV | 0.067 mV | ff_hot | `startup` |
+| Output-stage current peak over final after a start | at most 1.2 | 1.07 | 1.19 | ff_hot | `startup` |
+
+What is not met or not built is listed in `signoff/pending`, which CI prints: the model and ACPR
+benches (0.3), the drawn cores and their extracted benches (0.2), two of the three planted faults,
+the tester procedure, and the AM-PM stretch row at tt.
+
+One run of each bench at tt takes the CPU seconds below on this machine (measured with
+`signoff sim ... --corner tt --samples 0`, which adds about a second of its own). The whole
+`signoff run`, with 8 and 16 mismatch samples and the planted fault, took 570 CPU seconds and
+79 s of wall time on 8 cores.
+
+| Bench | What runs | CPU s |
+|---|---|---|
+| `sp` | S-parameters, 0.1 to 12 GHz | 2 |
+| `drive` | stepped drive, 8 levels of 25 ns | 24 |
+| `test` | test mode, 6 levels of 20 ns | 14 |
+| `chip` | power-up, a -10 dBm burst, then no RF | 5 |
+| `startup` | supply ramp, EN cycle, 50 mV supply step | 4 |
+| `pre` | predriver input capacitance, output resistance, current share | 5 |
 
 ## Pins
 
