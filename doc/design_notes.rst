@@ -107,11 +107,12 @@ Predriver compresses before the output stage
    to 9.4 mA, and P1dB to 6.7 dBm.
 
 Inverter off its cancellation point
-   With the pMOS halved to 300 um per side, AM-PM at tt fell from 1.73 to 0.84 deg and at ss_hot
-   from 4.01 to 2.25 deg (``drive``, schematic), while P1dB fell by 2.3 dB. The first cut's 3 to 1
-   width ratio therefore does not sit where the nMOS and pMOS capacitance swings cancel, and the
-   AM-PM that remains comes from elsewhere in the chain. The ratio is to be set again from the
-   Cgg(V) sweep with the drive bench, and the planted fault pmos_half waits for it.
+   With the pMOS halved to 300 um per side, AM-PM at tt falls from 3.54 to 2.33 deg and at ss_hot
+   from 4.64 to 3.02 deg (``drive``, schematic), while P1dB at ss_hot falls from 8.30 to 4.99 dBm.
+   The 3 to 1 width ratio therefore does not sit where the nMOS and pMOS capacitance swings cancel,
+   and the AM-PM that remains comes from elsewhere in the chain. The ratio is to be set again from
+   the Cgg(V) sweep with the drive bench. Until then the planted fault pmos_half is caught by the
+   P1dB row, not the AM-PM row.
 
 Slow self-bias
    With Rf of 20 kohm the bias loop settled with a 12 ns time constant, and 5 ns drive levels read
