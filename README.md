@@ -61,8 +61,11 @@ The project's own rows hold budgets of the plan and cases of its design reviews.
 | Output-stage current peak over final after a start | at most 1.2 | 1.07 | 1.19 | ff_hot | `startup` |
 
 What is not met or not built is listed in `signoff/pending`, which CI prints: the model and ACPR
-benches (0.3), the drawn cores and their extracted benches (0.2), two of the three planted faults,
-the tester procedure, and the AM-PM stretch row at tt.
+benches (0.3), the drawn cores and their extracted benches (0.2), the layout fault swapped_drains
+and the model half of the fault pmos_half, the tester procedure, and the AM-PM stretch row at tt.
+The planted faults no_startup (start-up device's drain on the wrong net) and pmos_half (predriver
+pMOS at half width) are patches in `tests/faults/` that `signoff run` applies to a copy, and each
+must fail its row.
 
 One run of each bench at tt takes the CPU seconds below on this machine (measured with
 `signoff sim ... --corner tt --samples 0`, which adds about a second of its own). The whole
