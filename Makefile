@@ -28,4 +28,4 @@ test: netlist
 	done
 
 drive: netlist
-	signoff sim signoff/thrum.toml drive --corner tt
+	signoff sim signoff/thrum.toml drive --corner tt --samples 0
