@@ -1,11 +1,11 @@
 * input match and balun, interstage transformer and output balun, lumped coils with Q = 10 at 2.4 GHz
-* A centre-tapped winding is two halves coupled by kh. Each half couples to the
+* a centre-tapped winding is two halves coupled by kh. Each half couples to the
 * other winding by kx, so the differential coupling is kx*sqrt(2/(1+kh)) = k,
 * and each half carries half the winding's series loss.
 
 * sized by tools/xfmr.tcl for zin,cg 26.9 - j2.9 ohm per side; C1 (1.28 pF
-* across outp-outn) sits in thrum_pre and C2 (1.22 pF, retuned
-* upwards) in thrum_out
+* across outp-outn) sits in thrum_pre and C2 (1.22 pF, tuned a little above
+* 2.4 GHz) in thrum_out
 .subckt thrum_xfmr outp outn sp sn vss l1=2.078n l2=1.768n q=10 f0=2.4g k=0.8 kh=0.5
 .param w0='2*3.14159265*f0'
 .param lhalf='l2/(2*(1+kh))'
@@ -41,7 +41,7 @@ kn lprin lsec {kx}
 xcsec rfout vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 mf=3 m=3
 .ends
 
-* 50 ohm single-ended to the 200 ohm gate side, the predriver's input capacitance absorbed
+* 50 ohm single-ended to the predriver's gate side, its input capacitance absorbed
 .subckt thrum_match_in rfin inp inn vss
 xcp rfin vss sky130_fd_pr__cap_mim_m3_1 W=9.05 L=9.05 MF=1
 lpri rfin pri1 1.77n

@@ -64,7 +64,7 @@ What is not met or not built is listed in `signoff/pending`, which CI prints: th
 benches (0.3), the drawn cores and their extracted benches (0.2), the layout fault swapped_drains
 and the model half of the fault pmos_half, the tester procedure, and the AM-PM stretch row at tt.
 The planted faults no_startup (start-up device's drain on the wrong net) and pmos_half (predriver
-pMOS at half width) are patches in `tests/faults/` that `signoff run` applies to a copy, and each
+pMOS at half width) are patches in `tests/cases/` that `signoff run` applies to a copy, and each
 must fail its row.
 
 One run of each bench at tt takes the CPU seconds below on this machine (measured with
@@ -125,6 +125,6 @@ of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is list
 | `spice/coils.spice` | the input match and balun, interstage transformer and output balun |
 | `benches/` | the ngspice benches that `signoff` runs |
 | `tools/` | the transformer sizing script and the measurements that the benches call |
-| `tests/` | tcltest suites, and planted faults in `tests/faults/` |
+| `tests/` | tcltest suites, and the planted faults as patches in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review and the design notes |
