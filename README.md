@@ -6,8 +6,8 @@ cascode output stage through a doubly-tuned interstage transformer. The nMOS and
 capacitances of each inverter swing in opposite directions with drive, so the input capacitance
 stays nearly constant and the AM-PM that it would cause through the input network cancels. A bias
 block with a constant-gm core and start-up sets every stage's current, and a square-law detector
-with a DC replica lets a tester with one CW source and a DC voltmeter grade gain and compression. EN and TEST_EN are static pins,
-and the IP holds no clocked logic.
+with a DC replica lets a tester with one CW source and a DC voltmeter grade gain and compression.
+EN and TEST_EN are static pins, and the IP holds no clocked logic.
 
 ```
 RFIN ─ match ─ balun_in ═╤═ thrum_pre ═ xfmr ═ thrum_out ═ balun_out ─ RFOUT
@@ -18,7 +18,9 @@ TEST_EN ────────────────────────
 ```
 
 This is release 0.1: the whole driver as schematic transistors, with the transformer sizing
-script and the stepped-drive extractor. No block is drawn yet.
+script and the stepped-drive extractor. No block is drawn yet. The inverters' width ratio does not
+yet sit at the point where the two capacitance swings cancel: halving the pMOS lowers AM-PM, as
+the design notes record, so the ratio is still to be set.
 
 ## Results
 
