@@ -184,3 +184,32 @@ Reading falls with power
    The nMOS pair pulls DET down through its load, so DET falls below DETREF as the output power
    rises. A pMOS mirror to turn it round hurt the offset and the 2 ns settling. The test procedure
    reads DETREF - DET instead.
+
+Benches and measurements
+------------------------
+
+Power-up bench too slow, then too coarse
+   ``chip`` first gave ``tran`` a 10 ps step, which ngspice also takes as the largest step, so the
+   3 us power-up alone ran for minutes. With a 1 ns step the truncation-error control left about 10
+   points a carrier cycle in the burst, and the output read 0.3 dB low against ``drive``. The bench
+   keeps the 1 ns step and sets ``trtol=1``, which gives 26 points a cycle and agrees with ``drive``.
+
+Current share above one
+   The first share of the inverters' current was the primary current over the short-circuit
+   current, which exceeds one in a tuned tank, since C1's circulating current flows in the primary.
+   ``pre`` now divides the transformer's input conductance by the sum of it and the predriver's
+   output conductance, which is the share that the review meant.
+
+Settling band for nodes near 0 V
+   2% of a final value near 0 V, such as the source common mode, is no band at all, and a first
+   floor of 36 mV let vg1 settle to 6% instead of 2%. The floor is 5 mV, so it applies only below
+   0.25 V.
+
+Dead reference gave no figure
+   ``settle.tcl`` first failed with no value for a dead reference. ``signoff`` counts a missing
+   value as an error, not a catch, so the planted fault no_startup was not caught. A node that
+   never settles is now held to the whole 3 us watch, and the 2 us row fails.
+
+Peak ratio of a dead stage read zero
+   Where the output-stage current never ended above zero, the peak ratio printed 0, which passes a
+   maximum. ``settle.tcl`` now fails there instead.

@@ -119,4 +119,18 @@ test settle-12 {a missing reference option fails} -body {
     settle::main [list [startup_file {{1e-6 100e-9 100e-9}}] -watch {vg1}]
 } -returnCodes error -match glob -result {*-reference is required*}
 
+test settle-13 {the peak ratio of the worst start, from the command} -body {
+    set path [startup_file {{1e-6 100e-9 100e-9} {4.5e-6 100e-9 100e-9}} -overshoot 0.5]
+    set output [exec [info nameofexecutable] [file join $here .. tools settle.tcl] $path \
+        -reference iref -minimum 90e-6 -watch vcm -peak vg1]
+    regexp -line {^peak_ratio = (.*)$} $output -> ratio
+    format %.3f $ratio
+} -result 1.125
+
+test settle-14 {a peak column that never ends above zero fails rather than reading zero} -body {
+    set path [startup_file {{1e-6 100e-9 100e-9}} -node -0.6]
+    exec [info nameofexecutable] [file join $here .. tools settle.tcl] $path \
+        -reference iref -minimum 90e-6 -watch vcm -peak vg1
+} -returnCodes error -match glob -result {*vg1 never ends above zero*}
+
 cleanupTests

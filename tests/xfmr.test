@@ -62,7 +62,7 @@ test inverter-design-target {the inverter design meets its own relations} -body 
 
 test missing-value {an option without a value fails} -body {
     xfmr::options {-k}
-} -returnCodes error -result {xfmr: option -k has no value}
+} -returnCodes error -match glob -result {option -k has no value*}
 
 test garbled-number {a garbled number fails} -body {
     xfmr::options {-zin 3x2}
@@ -74,7 +74,7 @@ test not-a-number {nan and inf are refused} -body {
 
 test unknown-option {an unknown option fails} -body {
     xfmr::options {-kk 0.5}
-} -returnCodes error -match glob -result {xfmr: unknown option '-kk'*}
+} -returnCodes error -match glob -result {unknown option '-kk'*}
 
 test coupling-range {a coupling of 1 or more fails} -body {
     xfmr::options {-k 1.0}

@@ -89,28 +89,32 @@ proc settle::main {arguments} {
     variable usage
     variable defaults
     lassign [wave::command $arguments $defaults $usage] path options
-    set peak [dict get $options -peak]
-    if {$peak ne "none" && $peak ni [dict get $options -watch]} {
-        dict lappend options -watch $peak
+    set column [dict get $options -peak]
+    if {$column ne "none" && $column ni [dict get $options -watch]} {
+        dict lappend options -watch $column
     }
     set required [list phase [dict get $options -reference] {*}[dict get $options -watch]]
     set data [wave::load $path $required]
     set rows [measure $data $options]
     set worst 0.0
-    set ratio 0.0
+    set ratios {}
     puts "event  node  final  settle_us  note"
     foreach row $rows {
         dict with row {
             puts [format "%d  %s  %.4g  %.3f  %s" $event $name $final $settle_us $note]
             set worst [expr {max($worst, $settle_us)}]
-            if {$name eq [dict get $options -peak] && $final > 0} {
-                set ratio [expr {max($ratio, $peak / $final)}]
+            if {$name eq $column && $final > 0} {
+                lappend ratios [expr {$peak / $final}]
             }
         }
     }
     puts [format "settle_us = %.4g" $worst]
-    if {[dict get $options -peak] ne "none"} {
-        puts [format "peak_ratio = %.4g" $ratio]
+    if {$column ne "none"} {
+        # a column that never ends above zero has no ratio, and zero would pass a maximum
+        if {![llength $ratios]} {
+            error "settle: $column never ends above zero, so it has no peak ratio"
+        }
+        puts [format "peak_ratio = %.4g" [tcl::mathfunc::max {*}$ratios]]
     }
 }
 

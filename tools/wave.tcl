@@ -193,7 +193,7 @@ proc wave::fold {degrees} {
 proc wave::options {arguments defaults usage} {
     set options $defaults
     if {[llength $arguments] % 2} {
-        error "usage: $usage"
+        error "option [lindex $arguments end] has no value; usage: $usage"
     }
     foreach {name value} $arguments {
         if {![dict exists $defaults $name]} {

@@ -2,8 +2,11 @@
 # Impedances on the command line are per side. The network is solved
 # differentially, at twice those values.
 
+source [file join [file dirname [info script]] wave.tcl]
+
 namespace eval xfmr {
     variable pi 3.14159265358979
+    variable usage "xfmr.tcl ?-f HZ? ?-k K? ?-q1 Q? ?-q2 Q? ?-n N? ?-zin OHM? ?-rcg OHM? ?-xcg OHM?"
     variable defaults {
         -f 2.4e9 -k 0.8 -q1 10 -q2 10 -n 0.7 -zin 32 -rcg 26.9 -xcg -2.9
     }
@@ -193,19 +196,13 @@ proc xfmr::by_c2 {f ll2 k q1 q2 zl rin lc2} {
 
 proc xfmr::options {argv} {
     variable defaults
-    set opts $defaults
-    if {[llength $argv] % 2} {
-        error "xfmr: option [lindex $argv end] has no value"
-    }
-    foreach {key value} $argv {
-        if {![dict exists $defaults $key]} {
-            error "xfmr: unknown option '$key' (known: [dict keys $defaults])"
-        }
+    variable usage
+    set opts [wave::options $argv $defaults $usage]
+    dict for {key value} $opts {
         # string is double accepts nan and inf, and only those spell an n
         if {![string is double -strict $value] || [string match -nocase *n* $value]} {
             error "xfmr: $key needs a number, got '$value'"
         }
-        dict set opts $key $value
     }
     dict with opts {
         if {${-k} <= 0.0 || ${-k} >= 1.0} {
