@@ -42,6 +42,18 @@ let min_sat_nn = v(xtop.outn) - @m.xtop.xpre.xmnn.msky130_fd_pr__nfet_01v8_lvt[v
 let min_sat_pp = v(xtop.xpre.vdi) - v(xtop.outp) - abs(@m.xtop.xpre.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let min_sat_pn = v(xtop.xpre.vdi) - v(xtop.outn) - abs(@m.xtop.xpre.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 
+* differential fundamentals at each stage's input and output, for the phase by stage
+let ph_input_in = v(emf)
+let ph_input_out = v(xtop.xpre.gp) - v(xtop.xpre.gn)
+let ph_pre_in = ph_input_out
+let ph_pre_out = v(xtop.outp) - v(xtop.outn)
+let ph_xfmr_in = ph_pre_out
+let ph_xfmr_out = v(xtop.sp) - v(xtop.sn)
+let ph_out_in = ph_xfmr_out
+let ph_out_out = v(xtop.dp) - v(xtop.dn)
+let ph_balun_in = ph_out_out
+let ph_balun_out = v(rfout)
+
 * device stress, the largest of |vds|, |vgs| and |vgd|
 let vds = abs(v(xtop.dp) - v(xtop.xout.ap))
 let vgs = abs(v(xtop.vg2) - v(xtop.xout.ap))
@@ -65,8 +77,10 @@ let stress_m1n = (vds + vgs + abs(vds - vgs)) / 2
 let stress_m1n = (stress_m1n + vgd + abs(stress_m1n - vgd)) / 2
 
 linearize env emf out pdc avg_iout_ma avg_ipre_ma amp_drain_v amp_primary_v min_sat_np min_sat_nn min_sat_pp min_sat_pn stress_m2p stress_m2n stress_m1p stress_m1n
++ ph_input_in ph_input_out ph_pre_in ph_pre_out ph_xfmr_in ph_xfmr_out ph_out_in ph_out_out ph_balun_in ph_balun_out
 set wr_singlescale
 set wr_vecnames
 wrdata drive.dat env emf out pdc avg_iout_ma avg_ipre_ma amp_drain_v amp_primary_v min_sat_np min_sat_nn min_sat_pp min_sat_pn stress_m2p stress_m2n stress_m1p stress_m1n
++ ph_input_in ph_input_out ph_pre_in ph_pre_out ph_xfmr_in ph_xfmr_out ph_out_in ph_out_out ph_balun_in ph_balun_out
 .endc
 .end

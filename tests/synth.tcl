@@ -14,17 +14,16 @@ proc synth::write {path names rows} {
     close $channel
 }
 
-# stepped drive: each level a dict of pin_dbm, gain_db, phase_deg, pdc_mw and extra columns
+# stepped drive: each level a dict of pin_dbm, gain_db, phase_deg, pdc_mw, extra columns
+# held at one value and wave columns given as {amplitude phase_deg} against the source
 proc synth::drive {path levels args} {
-    set options [dict merge {-frequency 2.4e9 -cycles 12 -ramp 2 -points 40 -extra {}} $args]
+    set options [dict merge {-frequency 2.4e9 -cycles 12 -ramp 2 -points 40 -extra {} -waves {}} $args]
     set frequency [dict get $options -frequency]
     set step [expr {1.0 / $frequency / [dict get $options -points]}]
     set pi [expr {acos(-1)}]
     set omega [expr {2 * $pi * $frequency}]
     set names {time env emf out pdc}
-    foreach name [dict get $options -extra] {
-        lappend names $name
-    }
+    lappend names {*}[dict get $options -extra] {*}[dict get $options -waves]
     set rows {}
     set t 0.0
     set previous 0.0
@@ -46,6 +45,10 @@ proc synth::drive {path levels args} {
                 [expr {1e-3 * [dict get $level pdc_mw]}]]
             foreach name [dict get $options -extra] {
                 lappend row [dict get $level $name]
+            }
+            foreach name [dict get $options -waves] {
+                lassign [dict get $level $name] size angle
+                lappend row [expr {$size * $e / $env * sin($omega * $t + $angle * $pi / 180)}]
             }
             lappend rows $row
             set t [expr {$t + $step}]

@@ -5,15 +5,37 @@ namespace eval extract {
     variable defaults {-levels "" -frequency "" -cycles 8 -settle 0 -source 50 -load 50 -backoff 20}
 }
 
+# stages named by column pairs ph_<stage>_in and ph_<stage>_out, in the order of the file
+proc extract::stages {data} {
+    set stages {}
+    foreach name [dict keys $data] {
+        if {[regexp {^ph_(.+)_(in|out)$} $name -> stage] && $stage ni $stages} {
+            lappend stages $stage
+        }
+    }
+    foreach stage $stages {
+        foreach end {in out} {
+            if {![dict exists $data ph_${stage}_$end]} {
+                error "extract: stage '$stage' has no column 'ph_${stage}_$end'"
+            }
+        }
+    }
+    return $stages
+}
+
 # one stepped-drive run: per level the available input power, output power, gain,
-# phase of the output against the source, supply power and the extra columns
+# phase of the output against the source, supply power, each stage's phase and the extra columns
 proc extract::levels {data options} {
     set times [dict get $data time]
     set frequency [dict get $options -frequency]
     set window [expr {[dict get $options -cycles] / $frequency}]
     set minimum [expr {$window + [dict get $options -settle]}]
-    set steps [wave::steps $times [dict get $data env] $minimum]
     set expected [dict get $options -levels]
+    if {![string is integer -strict $expected] || $expected < 2} {
+        error "extract: -levels must be a whole number of at least 2, not '$expected'"
+    }
+    set stages [stages $data]
+    set steps [wave::steps $times [dict get $data env] $minimum]
     if {[llength $steps] != $expected} {
         error "extract: found [llength $steps] drive levels of at least [format %.3g $minimum] s, not $expected"
     }
@@ -31,6 +53,18 @@ proc extract::levels {data options} {
             phase_deg [wave::fold [expr {$out_phase - $emf_phase}]] \
             pdc_mw [expr {1e3 * [wave::mean $times [dict get $data pdc] $t0 $t1]}]]
         dict set row gain_db [expr {[dict get $row pout_dbm] - [dict get $row pin_dbm]}]
+        set sum 0.0
+        foreach stage $stages {
+            set before [lindex [wave::fundamental $times [dict get $data ph_${stage}_in] $frequency $t0 $t1] 1]
+            set after [lindex [wave::fundamental $times [dict get $data ph_${stage}_out] $frequency $t0 $t1] 1]
+            set shift [wave::fold [expr {$after - $before}]]
+            dict set row phase_${stage}_deg $shift
+            set sum [expr {$sum + $shift}]
+        }
+        if {[llength $stages] && abs([wave::fold [expr {$sum - [dict get $row phase_deg]}]]) > 1e-3} {
+            error "extract: the stage phases at level [expr {[llength $rows] + 1}] add up to\
+                [format %.3f [wave::fold $sum]] deg, not the [format %.3f [dict get $row phase_deg]] deg from emf to out"
+        }
         dict for {name column} $data {
             switch -glob -- $name {
                 max_* - stress_* { dict set row $name [wave::extreme max $times $column $t0 $t1] }
@@ -49,7 +83,20 @@ proc extract::levels {data options} {
     return $rows
 }
 
-# P1dB, AM-PM up to it, PAE and supply power there
+# input level where the compression through the window reaches 1 dB, between x0 and x1
+proc extract::crossing {xs compression x0 x1} {
+    for {set i 0} {$i < 50} {incr i} {
+        set x [expr {0.5 * ($x0 + $x1)}]
+        if {[wave::through $x $xs $compression] < 1} {
+            set x0 $x
+        } else {
+            set x1 $x
+        }
+    }
+    return [expr {0.5 * ($x0 + $x1)}]
+}
+
+# P1dB, AM-PM up to it, each stage's phase change, PAE and supply power there
 proc extract::summary {rows options} {
     set first [lindex $rows 0]
     set gain [dict get $first gain_db]
@@ -69,9 +116,14 @@ proc extract::summary {rows options} {
         set top [expr {$gain - [dict get [lindex $rows end] gain_db]}]
         error "extract: P1dB is not bracketed; the top level is compressed by [format %.2f $top] dB"
     }
+
+    # compression, phase and supply power through the four levels around the crossing
+    set low [expr {max(0, min($k - 2, [llength $rows] - 4))}]
+    set window [lrange $rows $low [expr {$low + 3}]]
+    set xs [lmap row $window {dict get $row pin_dbm}]
     set x0 [dict get $below pin_dbm]
     set x1 [dict get $above pin_dbm]
-    set ip1db [wave::between 1.0 $c0 $c1 $x0 $x1]
+    set ip1db [crossing $xs [lmap row $window {expr {$gain - [dict get $row gain_db]}}] $x0 $x1]
     set backoff [expr {$ip1db - [dict get $first pin_dbm]}]
     if {$backoff < [dict get $options -backoff]} {
         error "extract: the lowest level is only [format %.1f $backoff] dB below the input P1dB"
@@ -81,16 +133,22 @@ proc extract::summary {rows options} {
     foreach row [lrange $rows 0 $k-1] {
         lappend deviations [expr {abs([wave::fold [expr {[dict get $row phase_deg] - $phase}]])}]
     }
-    set p0 [wave::fold [expr {[dict get $below phase_deg] - $phase}]]
-    set p1 [wave::fold [expr {[dict get $above phase_deg] - $phase}]]
-    lappend deviations [expr {abs([wave::between $ip1db $x0 $x1 $p0 $p1])}]
-    set pdc [wave::between $ip1db $x0 $x1 [dict get $below pdc_mw] [dict get $above pdc_mw]]
+    set shift [wave::through $ip1db $xs [lmap row $window {wave::fold [expr {[dict get $row phase_deg] - $phase}]}]]
+    lappend deviations [expr {abs($shift)}]
+    set pdc [wave::through $ip1db $xs [lmap row $window {dict get $row pdc_mw}]]
     if {$pdc <= 0} {
         error "extract: supply power at P1dB is $pdc mW"
     }
     set pae [expr {100 * (10 ** ($op1db / 10.0) - 10 ** ($ip1db / 10.0)) / $pdc}]
     set result [dict create gain_ss_db $gain ip1db_dbm $ip1db op1db_dbm $op1db \
-        ampm_deg [tcl::mathfunc::max {*}$deviations] pae_pct $pae pdc_mw $pdc]
+        ampm_deg [tcl::mathfunc::max {*}$deviations] pae_pct $pae pdc_mw $pdc phase_p1db_deg $shift]
+    foreach name [dict keys [dict filter $first key phase_*_deg]] {
+        set start [dict get $first $name]
+        dict set result $name [wave::through $ip1db $xs \
+            [lmap row $window {wave::fold [expr {[dict get $row $name] - $start}]}]]
+    }
+
+    # the other columns linearly between the two levels around P1dB
     dict for {name value} $below {
         switch -glob -- $name {
             max_* - min_* - avg_* - amp_* {

@@ -23,12 +23,17 @@ proc wave::load {path {required {}} {scale time}} {
     set row 1
     foreach line [lrange $lines 1 end] {
         incr row
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $count} {
-            error "wave: '$path' line $row has [llength $values] fields, not $count"
+
+        # a line read as a list splits many times faster than by regexp; braces, quotes and
+        # backslashes would change the split, so such a line is refused first
+        if {[regexp {[{}"\\]} $line]} {
+            error "wave: '$path' line $row holds a brace, quote or backslash"
+        }
+        if {[llength $line] != $count} {
+            error "wave: '$path' line $row has [llength $line] fields, not $count"
         }
         set index 0
-        foreach value $values {
+        foreach value $line {
             if {![string is double -strict $value] || [string match -nocase *n* $value]} {
                 error "wave: '$path' line $row: '$value' is not a number"
             }
@@ -55,24 +60,30 @@ proc wave::load {path {required {}} {scale time}} {
     return $data
 }
 
-# index range of the samples inside [t0, t1]
+# index range of the samples inside [t0, t1], times rising as wave::load checks
 proc wave::span {times t0 t1} {
-    set first -1
-    set last -1
-    set index 0
-    foreach t $times {
-        if {$first < 0 && $t >= $t0} {
-            set first $index
-        }
-        if {$t <= $t1} {
-            set last $index
-        }
-        incr index
-    }
-    if {$first < 0 || $last <= $first} {
+    set first [bound $times $t0 0]
+    set last [expr {[bound $times $t1 1] - 1}]
+    if {$first >= [llength $times] || $last <= $first} {
         error "wave: no samples between $t0 and $t1"
     }
     return [list $first $last]
+}
+
+# index of the first time at or after t, or after t when past is set
+proc wave::bound {times t past} {
+    set low 0
+    set high [llength $times]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        set sample [lindex $times $middle]
+        if {$sample < $t || ($past && $sample == $t)} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
+    }
+    return $low
 }
 
 # samples inside [t0, t1], with the ends interpolated onto t0 and t1
@@ -176,6 +187,21 @@ proc wave::dbm {watts} {
 # linear interpolation of y at x between (x0, y0) and (x1, y1)
 proc wave::between {x x0 x1 y0 y1} {
     return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+}
+
+# value at x of the polynomial through the points (xs, ys)
+proc wave::through {x xs ys} {
+    set sum 0.0
+    foreach xi $xs yi $ys {
+        set weight 1.0
+        foreach xj $xs {
+            if {$xj != $xi} {
+                set weight [expr {$weight * ($x - $xj) / double($xi - $xj)}]
+            }
+        }
+        set sum [expr {$sum + $weight * $yi}]
+    }
+    return $sum
 }
 
 # phase difference folded into (-180, 180]
