@@ -1,4 +1,4 @@
-sp: two-port s-parameters of the whole driver, 0.1 to 12 GHz
+sp: two-port s-parameters of the whole driver, 0.1 to 40 GHz
 .include spice/coils.spice
 .include spice/thrum_top.spice
 
@@ -18,7 +18,7 @@ vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-sp lin 239 0.1G 12G
+sp lin 799 0.1G 40G
 let s11r = real(S_1_1)
 let s11i = imag(S_1_1)
 let s12r = real(S_1_2)
