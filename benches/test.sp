@@ -1,4 +1,4 @@
-test: test mode, six CW levels, detector read against the output power
+test: test mode, seven CW levels, detector read against the output power
 .include spice/coils.spice
 .include spice/thrum_top.spice
 .include benches/socket.spice
@@ -8,22 +8,23 @@ ven enable 0 {vdd}
 vtest test 0 {vdd}
 rload rfout 0 50
 
-* source: six steps of available power, one carrier cycle of ramp between them
+* source: seven steps of available power, one carrier cycle of ramp between them
 .param freq=2.4e9 start=1n dwell=20n ramp={1/freq}
-.param p1=-19 p2=-15 p3=-11 p4=-8 p5=-5 p6=-2
+.param p1=-23 p2=-19 p3=-15 p4=-11 p5=-8 p6=-5 p7=-2
 .func emf(p) {sqrt(0.4 * pow(10, p / 10))}
 .func at(k) {start + (k - 1) * dwell}
 venv env 0 pwl(0 0 {start} 0
 + {at(1) + ramp} {emf(p1)} {at(2)} {emf(p1)} {at(2) + ramp} {emf(p2)} {at(3)} {emf(p2)}
 + {at(3) + ramp} {emf(p3)} {at(4)} {emf(p3)} {at(4) + ramp} {emf(p4)} {at(5)} {emf(p4)}
-+ {at(5) + ramp} {emf(p5)} {at(6)} {emf(p5)} {at(6) + ramp} {emf(p6)} {at(7)} {emf(p6)})
++ {at(5) + ramp} {emf(p5)} {at(6)} {emf(p5)} {at(6) + ramp} {emf(p6)} {at(7)} {emf(p6)}
++ {at(7) + ramp} {emf(p7)} {at(8)} {emf(p7)})
 bsource emf 0 v = v(env) * sin(2 * pi * freq * time)
 rsource emf rfin 50
 
 .control
 set num_threads=1
 save env rfout det detref
-tran 4p 121n 0 8p
+tran 4p 141n 0 8p
 let out = v(rfout)
 linearize env out det detref
 set wr_singlescale

@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 1040 370 0 1 {name=l83 lab=oa}
 C {devices/lab_pin.sym} 1040 340 0 1 {name=l84 lab=vdd}
 T {switch, mirrors off} 1065 295 0 0 0.2 0.2 {}
 T {vg1, vhdr and vbdet} 1260 200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 130 0 0 {name=MG1 L=1 W=36 nf=9 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 130 0 0 {name=MG1 L=1 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -229,8 +229,8 @@ C {devices/lab_pin.sym} 1380 100 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1340 130 0 0 {name=l86 lab=oa}
 C {devices/lab_pin.sym} 1380 160 0 1 {name=l87 lab=vg1}
 C {devices/lab_pin.sym} 1380 130 0 1 {name=l88 lab=vdd}
-T {4.5 times ma6, less mv2 feeds the replica} 1405 85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 300 0 0 {name=MG2 L=0.15 W=5 nf=1 mult=1
+T {4 times ma6, 100 ua into the replica} 1405 85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 300 0 0 {name=MG2 L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -239,8 +239,8 @@ C {devices/lab_pin.sym} 1380 270 0 1 {name=l89 lab=vg1}
 C {devices/lab_pin.sym} 1340 300 0 0 {name=l90 lab=vg2}
 C {devices/lab_pin.sym} 1380 330 0 1 {name=l91 lab=rep}
 C {devices/lab_pin.sym} 1380 300 0 1 {name=l92 lab=vss}
-T {one m2 finger, gives the replica m1 its drain voltage} 1405 255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 470 0 0 {name=MG3 L=0.15 W=5 nf=1 mult=1
+T {two m2 fingers, in triode at this vg1} 1405 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 470 0 0 {name=MG3 L=0.18 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1380 440 0 1 {name=l93 lab=rep}
 C {devices/lab_pin.sym} 1340 470 0 0 {name=l94 lab=vg1}
 C {devices/lab_pin.sym} 1380 500 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1380 470 0 1 {name=l96 lab=vss}
-T {one m1 finger, m1 / 50} 1405 425 0 0 0.2 0.2 {}
+T {two m1 fingers at l 0.18, m1 / 25} 1405 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 470 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 2020 130 0 0 {name=l102 lab=oa}
 C {devices/lab_pin.sym} 2060 160 0 1 {name=l103 lab=nh}
 C {devices/lab_pin.sym} 2060 130 0 1 {name=l104 lab=vdd}
 T {same as ma6, 25 ua} 2085 85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 300 0 0 {name=MH2 L=1 W=5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2040 300 0 0 {name=MH2 L=2 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -371,7 +371,7 @@ C {devices/lab_pin.sym} 660 850 0 0 {name=l150 lab=ob}
 C {devices/lab_pin.sym} 700 880 0 1 {name=l151 lab=sb}
 C {devices/lab_pin.sym} 700 850 0 1 {name=l152 lab=vss}
 T {lvt follower, gate fits under 1.62 v} 725 805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 660 0 0 {name=RA W=1 L=73.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 660 0 0 {name=RA W=1 L=24.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 630 0 1 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 700 690 0 1 {name=l154 lab=vg2}
 C {devices/lab_pin.sym} 680 660 0 0 {name=l155 lab=vss}
@@ -380,7 +380,7 @@ C {sky130_fd_pr/res_high_po.sym} 1040 890 0 0 {name=RB W=1 L=368 model=res_high_
 C {devices/lab_pin.sym} 1040 860 0 1 {name=l159 lab=sb}
 C {devices/lab_pin.sym} 1040 920 0 1 {name=l160 lab=nb}
 C {devices/lab_pin.sym} 1020 890 0 0 {name=l161 lab=vss}
-T {vg2 = vdd - ra vn / rb, 0.15 v} 1070 845 0 0 0.2 0.2 {}
+T {vg2 = vdd - ra vn / rb, 0.05 v} 1070 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 1080 0 0 {name=MS7 L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -405,53 +405,7 @@ C {devices/lab_pin.sym} 1510.0 1020 0 0 {name=l169 lab=enb}
 C {devices/lab_pin.sym} 1550.0 1050 0 1 {name=l170 lab=vss}
 C {devices/lab_pin.sym} 1550.0 1020 0 1 {name=l171 lab=vss}
 T {switch, follower off} 1575.0 975 0 0 0.2 0.2 {}
-T {supply-tracking share of vg1} 4600 -400 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4700 -300 0 0 {name=MS9 L=0.15 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4720 -330 0 1 {name=l907 lab=vdd}
-C {devices/lab_pin.sym} 4680 -300 0 0 {name=l908 lab=enb}
-C {devices/lab_pin.sym} 4720 -270 0 1 {name=l909 lab=ts}
-C {devices/lab_pin.sym} 4720 -300 0 1 {name=l910 lab=vdd}
-T {switch, opens rs when off} 4745 -345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4720 -150 0 0 {name=RS W=1 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4720 -180 0 1 {name=l911 lab=ts}
-C {devices/lab_pin.sym} 4720 -120 0 1 {name=l912 lab=xs}
-C {devices/lab_pin.sym} 4700 -150 0 0 {name=l913 lab=vss}
-T {vdd - vgs across rs} 4750 -195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4700 40 0 0 {name=MV1 L=1 W=10 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4720 10 0 1 {name=l914 lab=xs}
-C {devices/lab_pin.sym} 4680 40 0 0 {name=l915 lab=xs}
-C {devices/lab_pin.sym} 4720 70 0 1 {name=l916 lab=vss}
-C {devices/lab_pin.sym} 4720 40 0 1 {name=l917 lab=vss}
-T {diode for rs} 4745 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5100 40 0 0 {name=MV2 L=1 W=10 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5120 10 0 1 {name=l918 lab=vg1}
-C {devices/lab_pin.sym} 5080 40 0 0 {name=l919 lab=xs}
-C {devices/lab_pin.sym} 5120 70 0 1 {name=l920 lab=vss}
-C {devices/lab_pin.sym} 5120 40 0 1 {name=l921 lab=vss}
-T {takes more from the replica at high vdd} 5145 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 470 0 0 {name=MH3 L=2 W=10.2 nf=3 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 440 0 1 {name=l922 lab=vhdr}
-C {devices/lab_pin.sym} 2360 470 0 0 {name=l923 lab=vn}
-C {devices/lab_pin.sym} 2400 500 0 1 {name=l924 lab=vss}
-C {devices/lab_pin.sym} 2400 470 0 1 {name=l925 lab=vss}
-T {mc3 x 2.55, constant-gm share of the cap} 2425 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 700 0 0 {name=MH5 L=1 W=0.81 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2380 700 0 0 {name=MH5 L=2 W=2.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -460,9 +414,9 @@ C {devices/lab_pin.sym} 2400 670 0 1 {name=l926 lab=vhdr}
 C {devices/lab_pin.sym} 2360 700 0 0 {name=l927 lab=nh}
 C {devices/lab_pin.sym} 2400 730 0 1 {name=l928 lab=vss}
 C {devices/lab_pin.sym} 2400 700 0 1 {name=l929 lab=vss}
-T {mh2 x 0.16, resistor share of the cap} 2425 655 0 0 0.2 0.2 {}
+T {mh2 x 0.26, resistor share of the cap} 2425 655 0 0 0.2 0.2 {}
 T {header loop} 3000 -400 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -300 0 0 {name=MR1 L=0.15 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -300 0 0 {name=MR1 L=0.15 W=27 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -472,7 +426,7 @@ C {devices/lab_pin.sym} 3080 -300 0 0 {name=l931 lab=vhdr}
 C {devices/lab_pin.sym} 3120 -270 0 1 {name=l932 lab=vdr}
 C {devices/lab_pin.sym} 3120 -300 0 1 {name=l933 lab=vdd}
 T {header / 30, for mr2 and mr4} 3145 -345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -130 0 0 {name=MR2 L=0.35 W=30 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -130 0 0 {name=MR2 L=0.35 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -482,7 +436,7 @@ C {devices/lab_pin.sym} 3080 -130 0 0 {name=l935 lab=vgr}
 C {devices/lab_pin.sym} 3120 -100 0 1 {name=l936 lab=vmr}
 C {devices/lab_pin.sym} 3120 -130 0 1 {name=l937 lab=vdd}
 T {inverter pmos / 20} 3145 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 40 0 0 {name=MR3 L=0.15 W=15 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 40 0 0 {name=MR3 L=0.15 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -492,7 +446,7 @@ C {devices/lab_pin.sym} 3080 40 0 0 {name=l939 lab=vgr}
 C {devices/lab_pin.sym} 3120 70 0 1 {name=l940 lab=vss}
 C {devices/lab_pin.sym} 3120 40 0 1 {name=l941 lab=vss}
 T {inverter nmos / 20} 3145 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -130 0 0 {name=MR4 L=0.35 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -130 0 0 {name=MR4 L=0.35 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -501,8 +455,8 @@ C {devices/lab_pin.sym} 3520 -160 0 1 {name=l942 lab=vdr}
 C {devices/lab_pin.sym} 3480 -130 0 0 {name=l943 lab=vgr}
 C {devices/lab_pin.sym} 3520 -100 0 1 {name=l944 lab=sx}
 C {devices/lab_pin.sym} 3520 -130 0 1 {name=l945 lab=vdd}
-T {senses a third of mr2} 3545 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 40 0 0 {name=MR5 L=1 W=15 nf=3 mult=1
+T {senses half of mr2} 3545 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 40 0 0 {name=MR5 L=1 W=30 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -512,7 +466,7 @@ C {devices/lab_pin.sym} 3480 40 0 0 {name=l947 lab=sx}
 C {devices/lab_pin.sym} 3520 70 0 1 {name=l948 lab=vss}
 C {devices/lab_pin.sym} 3520 40 0 1 {name=l949 lab=vss}
 T {holds mr4 drain near vmr} 3545 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 40 0 0 {name=MR6 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3900 40 0 0 {name=MR6 L=1 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -521,8 +475,8 @@ C {devices/lab_pin.sym} 3920 10 0 1 {name=l950 lab=sy}
 C {devices/lab_pin.sym} 3880 40 0 0 {name=l951 lab=sx}
 C {devices/lab_pin.sym} 3920 70 0 1 {name=l952 lab=vss}
 C {devices/lab_pin.sym} 3920 40 0 1 {name=l953 lab=vss}
-T {mr5 / 3.75, sets the cap} 3945 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 -300 0 0 {name=MR7 L=0.5 W=5 nf=1 mult=1
+T {mr5 / 6, sets the cap} 3945 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 -300 0 0 {name=MR7 L=1 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -532,7 +486,7 @@ C {devices/lab_pin.sym} 3880 -300 0 0 {name=l955 lab=sy}
 C {devices/lab_pin.sym} 3920 -270 0 1 {name=l956 lab=sy}
 C {devices/lab_pin.sym} 3920 -300 0 1 {name=l957 lab=vdd}
 T {sense load} 3945 -345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -300 0 0 {name=MR8 L=0.5 W=5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -300 0 0 {name=MR8 L=1 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -552,3 +506,13 @@ C {devices/lab_pin.sym} 3300 -330 0 1 {name=l965 lab=vdr}
 C {devices/lab_pin.sym} 3300 -270 0 1 {name=l966 lab=vgr}
 C {devices/lab_pin.sym} 3280 -300 0 0 {name=l967 lab=vss}
 T {as rup} 3330 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 470 0 0 {name=MH3 L=2 W=6.8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 440 0 1 {name=l922 lab=vhdr}
+C {devices/lab_pin.sym} 2360 470 0 0 {name=l923 lab=vn}
+C {devices/lab_pin.sym} 2400 500 0 1 {name=l924 lab=vss}
+C {devices/lab_pin.sym} 2400 470 0 1 {name=l925 lab=vss}
+T {mc3 x 1.7, constant-gm share of the cap} 2425 425 0 0 0.2 0.2 {}

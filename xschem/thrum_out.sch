@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {wide for low zin,cg and 21 ma peaks} -330 230 0 0 0.2 0.2 {}
-T {bias replica is one of these fingers} -330 250 0 0 0.2 0.2 {}
+T {l 0.18 against dibl, bias replica is two fingers} -330 250 0 0 0.2 0.2 {}
 T {as wide as m1 for its headroom at ss_cold} -330 30 0 0 0.2 0.2 {}
 T {tunes the secondary with the source capacitance, set above 2.4 ghz for ss} 560 180 0 0 0.2 0.2 {}
 T {0.48 pf across the drains with the devices} 760 20 0 0 0.2 0.2 {}
@@ -14,7 +14,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2p L=0.15 W=250 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1p L=0.15 W=250 nf=50 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1p L=0.18 W=250 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -22,7 +22,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2n L=0.15 W=250 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M1n L=0.15 W=250 nf=50 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M1n L=0.18 W=250 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
