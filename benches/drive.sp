@@ -10,7 +10,7 @@ rload rfout 0 50
 
 * source: eight steps of available power, one carrier cycle of ramp between them
 .param freq=2.4e9 start=1n dwell=25n ramp={1/freq}
-.param p1=-30 p2=-24 p3=-19 p4=-15 p5=-11 p6=-8 p7=-5 p8=-2
+.param p1=-32 p2=-25 p3=-19 p4=-14.5 p5=-11 p6=-8 p7=-5 p8=-2
 .func emf(p) {sqrt(0.4 * pow(10, p / 10))}
 .func at(k) {start + (k - 1) * dwell}
 venv env 0 pwl(0 0 {start} 0

@@ -161,6 +161,150 @@ Second review
      - ``startup`` bench.
      - yes
 
+Third review
+------------
+
+The third review took the landed 0.1 design across its whole operating range. Cases 1 to 9 were
+found by running it or reading it, and cases 10 to 16 by a reader who had no part in the changed
+bias and had only the specification, the plan and the bias, predriver and output-stage netlists.
+That reader worked cases by hand and with small decks of its own, and did not read the design
+notes or the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 1
+     - With mismatch at ss_hot, AM-PM reached 6.47 deg (sample 3) and tracked the predriver's least
+       Vds - Vdsat. Small replicas and mirrors in the bias spread the stage currents, P1dB at
+       ss_cold spanned 5.19 to 7.58 dBm and PAE at ff_cold fell to 9.8%.
+     - fails ampm_mismatch
+     - The M1 replica is four fingers, the header loop's mirrors are L = 1 um and twice as wide,
+       the cap mirrors are L = 2 um. The output stage's current is held over the supply, which
+       lowered AM-PM at every corner.
+     - ``ampm_mismatch`` at five corners, and the project's rows op1db_mismatch, pae_mismatch and
+       saturation_mismatch, 8 samples each.
+     - yes
+   * - 2
+     - The vg1 replica current was MG1's copy of the reference less (VDD - Vgs)/RS, so M1 lost
+       about 1 mA per side from 1.62 to 1.98 V. At ss, 1.98 V and 85 C ``sp`` gave 11.38 dB, and a
+       100 us ramp made the output-stage current peak at 1.87 times its final value.
+     - fails gain
+     - The subtraction is gone. The replica takes the reference current alone, and M1 is
+       L = 0.18 um so that DIBL no longer moves its ratio to the replica with the supply.
+     - ``ramp`` bench and the row ramp_overshoot, the rows gain_supply, op1db_supply,
+       ampm_supply and pae_supply at 1.62 and 1.98 V.
+     - yes
+   * - 3
+     - At ff, 1.98 V and 85 C with resistors and MIM high, ``sp`` gave 9.56 dB. Run again, the cause
+       was mostly M1's current, 0.82 mA there through the supply subtraction of case 2, with the
+       predriver cap's 1/R^2 share second.
+     - fails gain
+     - Case 2's fix, and a cap whose resistor share holds the gain, since the gate-side resistor
+       raises the gain as the resistors rise.
+     - ``signoff/thrum_cross.toml`` runs ``sp``, ``drive`` and ``startup`` with the resistor and
+       MIM corners against the MOS corner.
+     - yes
+   * - 4
+     - The AM-PM budget was not known by stage. Near P1dB at tt the predriver gave +5.6 to +6.3 deg
+       and the output stage -3.1 to -4.0 deg.
+     - unknown budget
+     - ``drive`` prints each stage's phase change at P1dB. The Cgg(V) sweep sets the width ratio.
+     - ``drive`` at every corner prints phase_input_deg, phase_pre_deg, phase_xfmr_deg,
+       phase_out_deg and phase_balun_deg. ``benches/cgg.sp``.
+     - yes
+   * - 5
+     - The extractor interpolated linearly between levels 3 dB apart. A Rapp curve with p = 2 whose
+       P1dB lies 1.3 dB above a level read P1dB 0.3 dB, PAE 0.7 points and AM-PM 0.14 deg low.
+     - false margin
+     - A cubic through the four levels around the crossing gives P1dB, and the phase and supply
+       power there.
+     - tcltests extract-21 and extract-22 (within 0.05 dB and 0.05 deg).
+     - yes
+   * - 6
+     - Fixed test and drive levels left the range at a corner or sample with more or less gain. At
+       ff_cold, sample 12 of the test mode did not bracket -4 dBm out.
+     - fails testmode_mismatch
+     - The test mode steps seven levels from -23 to -2 dBm, and the drive from -32 to -2 dBm.
+     - ``test`` and ``drive`` at every corner, crossing and sample.
+     - yes
+   * - 7
+     - The stability of the bias loops rested on transients.
+     - stability unseen
+     - A loop-gain bench breaks each loop at a named gate and prints its phase and gain margin.
+     - ``loop`` bench, the rows phase_margin, gain_margin and positive_loop_gain, tcltests
+       loopgain-1 to loopgain-31.
+     - yes
+   * - 8
+     - The least mu lay at 12 GHz, the top of the sweep, at every corner.
+     - stability unseen
+     - ``sp`` sweeps to 40 GHz and prints where the least mu lies.
+     - ``sp`` (mu_min_hz).
+     - yes
+   * - 9
+     - Halving the pMOS lowers AM-PM, so the model half of pmos_half cannot be caught.
+     - fault unseen
+     - The circuit fault that must move a model figure will be a slip that raises AM-PM. It is
+       built with the model.
+     - Listed in ``signoff/pending``.
+     - no
+   * - 10
+     - The replica's M2 fingers sit in triode, since their drain is vg1. The replica M1 sees vg1 as
+       its Vds while M1 sees vg2 - Vgs2, which follows VDD, so M1 still rises 8% from 1.62 to
+       1.98 V at tt.
+     - degrades budget
+     - Accepted. L = 0.18 um holds the ratio to 24 to 26 over the corners and crossings, and the
+       supply rows hold at both supplies.
+     - gain_supply, op1db_supply, ampm_supply, pae_supply.
+     - yes
+   * - 11
+     - M1 carries 1.92 mA at ff, 85 C, 1.62 V with resistors high and 3.04 mA at ss, -40 C, 1.98 V
+       with resistors low, outside the plan's 2 to 3 mA.
+     - degrades budget
+     - Accepted. The rows hold at the resistor crossings.
+     - ``signoff/thrum_cross.toml``.
+     - yes
+   * - 12
+     - The replica MG3, then 10 um at L = 0.18 um, alone gave M1's current a 4.9% sigma.
+     - degrades mismatch
+     - MG3 is 20 um and carries 200 uA.
+     - the mismatch rows.
+     - yes
+   * - 13
+     - The predriver cap follows the resistors as about 1/R^1.7. At ss, 85 C, 1.98 V with resistors
+       low the predriver draws 18 mA, which may cost PAE.
+     - degrades pae
+     - None. The resistor crossings hold PAE at 1.62 V, where the slow corners sit. The double
+       crossing of supply and resistors was not run.
+     - ``signoff/thrum_cross.toml``.
+     - partly
+   * - 14
+     - The vg2 amplifier's load MB4 leaves saturation at ss, -40 C, 1.62 V, so sb - vn reaches 27 mV.
+     - degrades vg2
+     - Accepted, since vg2 moves only 1.8 mV.
+     - none
+     - no
+   * - 15
+     - With a 100 us ramp, vg2 and the drain common mode follow VDD and settle only once VDD passes
+       98%, so a settling time from VDD at 90% cannot pass a slow ramp.
+     - test gap
+     - The slow ramp holds the output-stage current's overshoot only. The settling row stays on the
+       1 us ramp.
+     - ``ramp`` bench (peak_ratio).
+     - yes
+   * - 16
+     - With EN low at ff, 85 C, 1.98 V the 800 um header leaks 14.3 uA, close to the 20 uA row.
+     - margin
+     - Accepted. The off-current row runs at every corner with the detector in place.
+     - off_current.
+     - yes
+
 Changes since the reviews
 -------------------------
 

@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 1040 370 0 1 {name=l83 lab=oa}
 C {devices/lab_pin.sym} 1040 340 0 1 {name=l84 lab=vdd}
 T {switch, mirrors off} 1065 295 0 0 0.2 0.2 {}
 T {vg1, vhdr and vbdet} 1260 200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 130 0 0 {name=MG1 L=1 W=32 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 130 0 0 {name=MG1 L=1 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -229,8 +229,8 @@ C {devices/lab_pin.sym} 1380 100 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1340 130 0 0 {name=l86 lab=oa}
 C {devices/lab_pin.sym} 1380 160 0 1 {name=l87 lab=vg1}
 C {devices/lab_pin.sym} 1380 130 0 1 {name=l88 lab=vdd}
-T {4 times ma6, 100 ua into the replica} 1405 85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 300 0 0 {name=MG2 L=0.15 W=10 nf=2 mult=1
+T {8 times ma6, 200 ua into the replica} 1405 85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 300 0 0 {name=MG2 L=0.15 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -239,8 +239,8 @@ C {devices/lab_pin.sym} 1380 270 0 1 {name=l89 lab=vg1}
 C {devices/lab_pin.sym} 1340 300 0 0 {name=l90 lab=vg2}
 C {devices/lab_pin.sym} 1380 330 0 1 {name=l91 lab=rep}
 C {devices/lab_pin.sym} 1380 300 0 1 {name=l92 lab=vss}
-T {two m2 fingers, in triode at this vg1} 1405 255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 470 0 0 {name=MG3 L=0.18 W=10 nf=2 mult=1
+T {four m2 fingers, in triode at this vg1} 1405 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 470 0 0 {name=MG3 L=0.18 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1380 440 0 1 {name=l93 lab=rep}
 C {devices/lab_pin.sym} 1340 470 0 0 {name=l94 lab=vg1}
 C {devices/lab_pin.sym} 1380 500 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1380 470 0 1 {name=l96 lab=vss}
-T {two m1 fingers at l 0.18, m1 / 25} 1405 425 0 0 0.2 0.2 {}
+T {four m1 fingers at l 0.18, m1 / 12.5, for matching} 1405 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 470 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -371,7 +371,7 @@ C {devices/lab_pin.sym} 660 850 0 0 {name=l150 lab=ob}
 C {devices/lab_pin.sym} 700 880 0 1 {name=l151 lab=sb}
 C {devices/lab_pin.sym} 700 850 0 1 {name=l152 lab=vss}
 T {lvt follower, gate fits under 1.62 v} 725 805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 660 0 0 {name=RA W=1 L=24.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 660 0 0 {name=RA W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 630 0 1 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 700 690 0 1 {name=l154 lab=vg2}
 C {devices/lab_pin.sym} 680 660 0 0 {name=l155 lab=vss}
@@ -380,7 +380,7 @@ C {sky130_fd_pr/res_high_po.sym} 1040 890 0 0 {name=RB W=1 L=368 model=res_high_
 C {devices/lab_pin.sym} 1040 860 0 1 {name=l159 lab=sb}
 C {devices/lab_pin.sym} 1040 920 0 1 {name=l160 lab=nb}
 C {devices/lab_pin.sym} 1020 890 0 0 {name=l161 lab=vss}
-T {vg2 = vdd - ra vn / rb, 0.05 v} 1070 845 0 0 0.2 0.2 {}
+T {vg2 = vdd - ra vn / rb, about 10 mv} 1070 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 1080 0 0 {name=MS7 L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -405,7 +405,7 @@ C {devices/lab_pin.sym} 1510.0 1020 0 0 {name=l169 lab=enb}
 C {devices/lab_pin.sym} 1550.0 1050 0 1 {name=l170 lab=vss}
 C {devices/lab_pin.sym} 1550.0 1020 0 1 {name=l171 lab=vss}
 T {switch, follower off} 1575.0 975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 700 0 0 {name=MH5 L=2 W=2.64 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2380 700 0 0 {name=MH5 L=2 W=3.23 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -414,7 +414,7 @@ C {devices/lab_pin.sym} 2400 670 0 1 {name=l926 lab=vhdr}
 C {devices/lab_pin.sym} 2360 700 0 0 {name=l927 lab=nh}
 C {devices/lab_pin.sym} 2400 730 0 1 {name=l928 lab=vss}
 C {devices/lab_pin.sym} 2400 700 0 1 {name=l929 lab=vss}
-T {mh2 x 0.26, resistor share of the cap} 2425 655 0 0 0.2 0.2 {}
+T {mh2 x 0.32, resistor share of the cap} 2425 655 0 0 0.2 0.2 {}
 T {header loop} 3000 -400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -300 0 0 {name=MR1 L=0.15 W=27 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -506,7 +506,7 @@ C {devices/lab_pin.sym} 3300 -330 0 1 {name=l965 lab=vdr}
 C {devices/lab_pin.sym} 3300 -270 0 1 {name=l966 lab=vgr}
 C {devices/lab_pin.sym} 3280 -300 0 0 {name=l967 lab=vss}
 T {as rup} 3330 -345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 470 0 0 {name=MH3 L=2 W=6.8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2380 470 0 0 {name=MH3 L=2 W=6.64 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -515,4 +515,4 @@ C {devices/lab_pin.sym} 2400 440 0 1 {name=l922 lab=vhdr}
 C {devices/lab_pin.sym} 2360 470 0 0 {name=l923 lab=vn}
 C {devices/lab_pin.sym} 2400 500 0 1 {name=l924 lab=vss}
 C {devices/lab_pin.sym} 2400 470 0 1 {name=l925 lab=vss}
-T {mc3 x 1.7, constant-gm share of the cap} 2425 425 0 0 0.2 0.2 {}
+T {mc3 x 1.66, constant-gm share of the cap} 2425 425 0 0 0.2 0.2 {}

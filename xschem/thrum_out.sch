@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {wide for low zin,cg and 21 ma peaks} -330 230 0 0 0.2 0.2 {}
-T {l 0.18 against dibl, bias replica is two fingers} -330 250 0 0 0.2 0.2 {}
+T {l 0.18 against dibl, bias replica is four fingers} -330 250 0 0 0.2 0.2 {}
 T {as wide as m1 for its headroom at ss_cold} -330 30 0 0 0.2 0.2 {}
 T {tunes the secondary with the source capacitance, set above 2.4 ghz for ss} 560 180 0 0 0.2 0.2 {}
 T {0.48 pf across the drains with the devices} 760 20 0 0 0.2 0.2 {}
