@@ -44,24 +44,48 @@ Tanks tuned low
 
 Drain stress at the top drive level
    With 2 dB more gain than the row at the cold corners, M2's Vds reached 2.05 to 2.2 V at the top drive
-   level. vg2 is now 0.15 V below VDD at every supply, and the gate-side resistance about 160 ohm, which
-   gives up 0.5 dB of gain.
+   level. vg2 was set 0.15 V below VDD at every supply, and the gate-side resistance about 160 ohm, which
+   gives up 0.5 dB of gain. Both moved again later (see "M2 stress with more gain").
 
 Output-stage current follows the resistor
    The resistor-defined reference gave 1.45 times more current at ff than at ss_hot, so PAE at ff_hot
    stayed at 8.7%, and cutting the current raised AM-PM at ss_hot to 7.5 deg. MV2 now takes
    (VDD - Vgs) / RS from the replica against a wider MG1, so M1 carries 1.9 to 2.4 mA over the corners.
    The current then moves 8% for 50 mV of supply, and rises 19% during the supply ramp before it
-   settles.
+   settles. This subtraction was later removed (see "Output-stage current fell with the supply").
+
+Output-stage current fell with the supply
+   The vg1 replica took MG1's copy of the reference less (VDD - Vgs)/RS, so M1 lost about 1 mA per
+   side from 1.62 to 1.98 V. At ff, 85 C, 1.98 V with the resistors high M1 carried 0.82 mA and
+   ``sp`` gave 9.56 dB, and with a 100 us supply ramp the output-stage current peaked at 1.87 times
+   its final value at tt and 1.94 at ff_hot (``ramp``, schematic). The subtraction is gone and the
+   replica takes a copy of the reference current alone, so M1 follows the resistor (2.0 to 2.9 mA
+   over the corners) and the ramp gives a peak ratio of 1.00.
+
+Replica ratio moved with the supply
+   The replica's M2 fingers have vg1 as their drain, so they sit in triode and the replica M1 sees
+   about vg1 as its Vds, while M1 sees vg2 - Vgs2, which follows VDD. At L = 0.15 um DIBL moved
+   M1's current over the replica's from 24.8 at ss_hot to 31.4 at ff_hot and 33.5 at ff, 85 C,
+   1.98 V with the resistors high. M1 and the replica are now L = 0.18 um, which holds the ratio
+   within 23.9 to 25.8 over the corners and crossings. L = 0.25 um held it as well but took away
+   the stage's expansion, and P1dB fell 1.2 to 1.4 dB.
+
+Replica too small for its matching
+   Ten microns of replica at L = 0.18 um gave M1's current a sigma of about 4.9% on its own. The
+   replica is four fingers (20 um) at 200 uA.
+
+M2 stress with more gain
+   After the predriver was widened, M2's Vds at the top drive level reached 2.02 V at ss_cold, and
+   2.16 V with the cap from the resistor reference alone. vg2 was raised from VDD - 0.15 V to about
+   VDD - 0.01 V, which lifts M2's source at the drain peak, and the stress is 1.91 V at ss_cold.
 
 Predriver
 ---------
 
 Standard pMOS does not fit the stack
    A ``pfet_01v8`` at L = 0.15 um passes only 20 uA per 10 um at ss_cold and 1.62 V, because its
-   threshold is near 1 V there. The pMOS is ``pfet_01v8_lvt`` at L = 0.35 um, 3 times the nMOS
-   width. Its gate capacitance dominates the input, and 3 times rather than 4 to 5 times keeps Cin
-   flattest with drive.
+   threshold is near 1 V there. The pMOS is ``pfet_01v8_lvt`` at L = 0.35 um, twice the nMOS
+   width. Its gate capacitance dominates the input.
 
 Header drop with the planned vhdr
    With vhdr from a 4 um diode at 200 uA, the 200 um header held the predriver to 2.0 mA per
@@ -81,7 +105,8 @@ Gain falls with temperature
    At one predriver current the gain falls 2.7 dB from -40 to 85 C, as the mobility falls. The cap takes
    85% of its current from the constant-gm core, which rises 1.4 times from cold to hot, and 15% from the
    resistor reference. The predriver draws 7.0 mA at ss_cold, 10.2 at ss_hot, 11.0 at tt, 11.4 at
-   ff_cold and 16.4 at ff_hot, above the planned 10 mA cap.
+   ff_cold and 16.4 at ff_hot, above the planned 10 mA cap. The mix is now 65% from the core
+   (see "Cap against the corners").
 
 Capped predriver compresses early
    Held at 12 mA by a saturated header, the predriver at ff_hot ran at vdi = 1.19 V and P1dB fell from
@@ -93,6 +118,8 @@ AM-PM at typical traded for the corners
    The retuning that met gain, P1dB and PAE at the slow and hot corners raised AM-PM at tt from 1.73
    to 3.54 deg (``signoff run``, schematic), so the 2 deg stretch row is missed there. The binding
    5 deg row holds, at 4.64 deg at ss_hot and 4.49 deg in the worst of eight mismatch samples at tt.
+   Once the output stage's current no longer fell with the supply, AM-PM at tt came down to
+   1.18 deg, and the stretch row is met.
 
 pMOS leaves saturation before P1dB
    In a self-biased inverter each device's Vds equals its Vgs, so its margin at rest is about its
@@ -107,12 +134,54 @@ Predriver compresses before the output stage
    to 9.4 mA, and P1dB to 6.7 dBm.
 
 Inverter off its cancellation point
-   With the pMOS halved to 300 um per side, AM-PM at tt falls from 3.54 to 2.33 deg and at ss_hot
-   from 4.64 to 3.02 deg (``drive``, schematic), while P1dB at ss_hot falls from 8.30 to 4.99 dBm.
-   The 3 to 1 width ratio therefore does not sit where the nMOS and pMOS capacitance swings cancel,
-   and the AM-PM that remains comes from elsewhere in the chain. The ratio is to be set again from
-   the Cgg(V) sweep with the drive bench. Until then the planted fault pmos_half is caught by the
-   P1dB row, not the AM-PM row.
+   With the pMOS halved, AM-PM at tt fell from 3.54 to 2.33 deg (release 0.1, ``drive``,
+   schematic), so the width ratio did not sit where the nMOS and pMOS swings cancel. The Cgg(V)
+   sweep (``make cgg``) puts both devices on the concave side of their Cgg curves, so their
+   opposite slopes cancel the first-order term but not the curvature, which sets the
+   fundamental. At a 0.16 V gate swing, near P1dB, the input capacitance of the 400 um nMOS with
+   its pMOS moves by:
+
+   ======= ======== ======== ======== ======== ========
+   Corner  ratio 1  1.5      2        2.5      3
+   ======= ======== ======== ======== ======== ========
+   tt      -1.33%   -1.95%   -2.21%   -2.19%   -1.98%
+   ss_cold -2.51%   -2.18%   -1.51%   -0.71%   +0.13%
+   ss_hot  -1.08%   -1.40%   -1.55%   -1.56%   -1.48%
+   ======= ======== ======== ======== ======== ========
+
+   No ratio holds every corner. The ratio stays at 2, because a narrower pMOS lowers the current at
+   ss_cold, where the header is fully open and P1dB is set.
+   The ratio moves only the input-network term, which is +0.4 to +1.4 deg at P1dB. The
+   predriver term (primary against gate) does not come from the inverter: copies of one side's
+   devices driven with the real gate, drain and vdi voltages showed the device current within
+   0.1 deg of the gate at tt, and the primary load's phase moving by +5.6 deg, a susceptance
+   change of about 290 fF that the common-gate stage's input, changing with drive, reflects
+   through the transformer. The pmos_half fault is therefore caught by the P1dB row.
+
+Predriver too weak at ss_cold
+   With the header fully open at ss_cold and 1.62 V the 300 and 600 um inverter drew 7.0 to 8.0 mA,
+   and P1dB was 6.27 dBm there, 5.67 dBm once M1 no longer expanded. The inverter is 400 and 800 um
+   and the header 800 um, so ss_cold draws 9.4 mA. C1 fell from 0.99 to 0.90 pF and Cn rose from
+   64 to 85 fF with the drain and gate-drain capacitance.
+
+Cap against the corners
+   The cap sets the gain at ss_hot, the supply power at tt and PAE at ff_hot, where P1dB rises
+   faster with the predriver current than the supply power does. The core's current rises 1.46
+   times from tt to ff_hot and the resistor reference's 1.13 times, and both fall at ss_hot. Mixes
+   tried (``drive``, schematic, five corners):
+
+   ========================== ======================================================
+   Cap                        Result
+   ========================== ======================================================
+   reference only, 13 mA tt   supply power 51.7 mW at tt
+   core only, 12.7 mA tt      supply power 50.1 mW at tt, 70 mW at ff_hot
+   core 50%, 11.3 mA tt       PAE 10.09% at ff_hot, gain 12.31 dB at ss_hot
+   core 70%, 11.2 mA tt       PAE 9.91% at ss_cold and 1.98 V
+   core 65%, 11.8 mA tt       every row, with the gate-side resistor 11% higher
+   ========================== ======================================================
+
+   The gate-side resistor Rg rose from L = 1.8 to 2.0 um, which adds 0.3 dB of gain at every
+   corner.
 
 Slow self-bias
    With Rf of 20 kohm the bias loop settled with a 12 ns time constant, and 5 ns drive levels read
@@ -163,7 +232,21 @@ Constant-gm current spreads too far
 
 Replica without the cascode's drain voltage
    A diode-connected replica gave 1.67 to 2.42 mA in M1, because its Vds differs from M1's. The
-   replica is one M1 finger under one M2 finger whose gate is vg2, so it sees M1's drain voltage.
+   replica was put under an M2 finger whose gate is vg2. With vg1 as its drain that finger sits in
+   triode, so the drain voltage still differs, which the entry "Replica ratio moved with the
+   supply" takes up.
+
+Replicas and mirrors too small for mismatch
+   With mismatch at ss_hot AM-PM reached 6.47 deg, following the spread of the stage currents. The
+   header loop's pMOS mirror is L = 1 um and twice as wide, its sense device and diode twice as
+   wide, the cap mirrors L = 2 um, and the M1 replica four fingers. The worst of eight samples is
+   now 3.87 deg at ss_hot.
+
+Cap from the constant-gm core follows 1/R squared
+   The core's current goes as 1/(mu Cox R^2). With the resistors high the gate-side resistor
+   raises the gain by about 1.5 dB at a fixed current, so a share of 1/R^2 holds the gain over the
+   resistor spread better than a fixed current does. A third of the cap comes from the resistor
+   reference, which rises less at ff_hot.
 
 Detector
 --------
@@ -213,3 +296,69 @@ Dead reference gave no figure
 Peak ratio of a dead stage read zero
    Where the output-stage current never ended above zero, the peak ratio printed 0, which passes a
    maximum. ``settle.tcl`` now fails there instead.
+
+Linear P1dB between levels
+   The extractor read P1dB, the phase there and the supply power linearly between levels 3 dB
+   apart. On a smooth Rapp curve (p = 2) with P1dB 1.3 dB above a level, that read P1dB 0.3 dB,
+   PAE 0.7 points and AM-PM 0.14 deg low. A cubic through the four levels around the crossing
+   reads within 0.04 dB and 0.04 deg. Tests extract-1, 5, 6, 7 and 19 had answers that only
+   linear interpolation gives on a curved compression, so their levels now compress along a
+   straight line across the four levels around P1dB, with the expected answers unchanged.
+
+Fixed levels left the range
+   The test mode's six levels from -19 dBm did not bracket -4 dBm out at ff_cold sample 12. The
+   test mode steps seven levels from -23 to -2 dBm, and the drive's lowest level is -32 dBm, which
+   leaves 3.8 dB over the 20 dB back-off at the lowest input P1dB met (-8.2 dBm, ss_cold at
+   1.98 V). The top level stays at -2 dBm, because the stress row is read there. The highest input
+   P1dB met is -3.9 dBm.
+
+Least mu at the top of the sweep
+   ``sp`` found the least mu at 12 GHz, the top of its sweep, at every corner. Swept to 40 GHz, mu
+   falls toward 1 as S22 approaches 1 and S21 vanishes, and the least mu (1.0001) lies at 40 GHz at
+   every corner.
+
+Negative resistance in the vg2 decoupling
+   With -20 ohm in series with the vg2 decoupling (a copy of release 0.1 and of the widened design,
+   ``startup`` and ``sp`` at tt) vg2 runs away after the supply ramp, the transient aborts and the
+   start-up row gets no value and fails, while mu_min is unchanged. -5 and -10 ohm left the
+   start-up row met, and -15 ohm aborted after EN returned. mu cannot see this, so the start-up
+   row stands for it.
+
+Poly resistor noise
+   ``resnoise`` gives a noise density of 0.9996 to 1.0000 times 4kTR for the Rf and bias sizes of
+   ``res_high_po`` at tt, ss_cold and ff_hot, so the resistors make their thermal noise in this
+   ngspice. The rows resistor_noise_rf and resistor_noise_bias hold it at every corner.
+
+Crossings
+---------
+
+The locked corners pair slow devices with 1.62 V and high resistors and MIM, and fast devices with
+1.98 V and low ones. Release 0.1, run at the crossings of those ranges (``sp`` and ``drive``,
+schematic), gave 9.56 dB of gain at ff, 85 C, 1.98 V with resistors and MIM high, 11.38 dB and an
+unbracketed P1dB at ss, 85 C, 1.98 V, 5.75 dBm of P1dB at ss, -40 C, 1.62 V with resistors and
+MIM low, and 9.3 and 10.7 deg of AM-PM at ss, -40 C, 1.98 V and ff, -40 C, 1.98 V with resistors
+high. Each came from the output stage's current falling with the supply. The changed design gives
+the figures below, from ``make crossings`` on the schematic (``sp``, ``drive``, ``test`` and
+``startup``). The first three rows are held in CI by the rows gain_supply, op1db_supply,
+ampm_supply, pae_supply, testmode_supply and startup_supply at 1.62 and 1.98 V, the last four by
+``signoff/thrum_cross.toml``.
+
+=========================================== ====== ====== ====== ===== ====== ======
+Crossing                                    Gain   P1dB   AM-PM  PAE   Test   Start
+                                            dB     dBm    deg    %     dB     us
+=========================================== ====== ====== ====== ===== ====== ======
+ss, -40 C, 1.98 V, resistors and MIM high   15.84  6.88   1.71   10.81 0.36   0.22
+ss, 85 C, 1.98 V, resistors and MIM high    13.44  8.01   2.78   11.87 0.24   0.16
+ff, 85 C, 1.62 V, resistors and MIM low     13.27  7.70   2.08   11.47 0.38   0.13
+ff, 85 C, 1.98 V, resistors and MIM high    12.48  7.43   2.02   10.88 0.23   0.13
+ff, -40 C, 1.98 V, resistors and MIM high   15.04  7.02   1.57   11.30 0.22   0.18
+ss, -40 C, 1.62 V, resistors and MIM low    15.19  7.77   0.34   13.75 0.44   0.28
+ss, 85 C, 1.62 V, resistors and MIM low     13.91  8.78   1.22   13.85 0.37   0.25
+=========================================== ====== ====== ====== ===== ====== ======
+
+Every row holds at every crossing. The thinnest are the gain at ff, 85 C, 1.98 V with resistors
+high (0.48 dB) and P1dB at ss, -40 C, 1.98 V (0.88 dB). The predriver's pMOS leaves saturation
+before P1dB at ff, 85 C, 1.62 V (-0.108 V), as it does at ff_hot. The saturation row is held at
+tt and ss_hot only, and AM-PM there is 2.08 deg. Supply power is 50.2 mW at ss, 85 C, 1.98 V, where
+no row holds it. The double crossing of supply and resistors (slow devices at 1.98 V with the
+resistors low) was not run.
