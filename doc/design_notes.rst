@@ -177,10 +177,10 @@ Cap against the corners
    core only, 12.7 mA tt      supply power 50.1 mW at tt, 70 mW at ff_hot
    core 50%, 11.3 mA tt       PAE 10.09% at ff_hot, gain 12.31 dB at ss_hot
    core 70%, 11.2 mA tt       PAE 9.91% at ss_cold and 1.98 V
-   core 65%, 11.8 mA tt       every row, with the gate-side resistor 11% higher
+   core 65%, 11.8 mA tt       every row, with the gate-side resistor 25% longer
    ========================== ======================================================
 
-   The gate-side resistor Rg rose from L = 1.8 to 2.0 um, which adds 0.3 dB of gain at every
+   The gate-side resistor Rg rose from L = 1.8 to 2.25 um, which adds about 0.4 dB of gain at every
    corner.
 
 Slow self-bias

@@ -309,17 +309,22 @@ Changes since the reviews
 -------------------------
 
 The first cut met every binding row at tt but missed gain, P1dB and PAE at the slow and hot
-corners. The changes below met them, and are recorded in the design notes with their causes. They
-move the plan's budgets and the bias block's structure, and have not been through a review of their
-own. The next review takes them with the drawn cores.
+corners, and release 0.1 missed them again at the crossings and with mismatch. The changes below
+are recorded in the design notes with their causes. The bias changes were read by the third
+review's reader before they were tuned, and its findings are cases 10 to 16 above. The drawn
+cores will be reviewed with their layout.
 
 - The interstage current gain is 0.96, not 1.2 to 1.5, because a plain common-gate stage keeps
   Zin,CG at 21 ohm or more. The predriver carries the gain instead.
 - vhdr comes from a loop around a replica of the header and one inverter. The header caps above
-  the replica's current and is fully on below it. The cap takes most of its current from the
-  constant-gm core, so it rises with temperature, and the predriver draws 7.0 mA at ss_cold and
-  16.4 mA at ff_hot, above the planned 10 mA cap.
-- vg2 is 0.15 V below VDD at every supply.
-- vg1's replica current falls as VDD rises, so M1 carries 1.9 to 2.4 mA per side over the corners.
+  the replica's current and is fully open below it. The cap takes 65% of its current from the
+  constant-gm core and 35% from the resistor reference, so the predriver draws 9.4 mA at ss_cold
+  and 16.2 mA at ff_hot, above the planned 10 mA cap.
+- The inverters are 400 um nMOS and 800 um pMOS, and the header 800 um.
+- vg2 is about 10 mV below VDD at every supply, against VDD - 0.4 to VDD - 0.25 V in the plan.
+- M1 takes a copy of the resistor reference through a replica of four fingers at L = 0.18 um, so
+  its current no longer falls with the supply (it rises 8% from 1.62 to 1.98 V at tt, through
+  the replica's drain voltage). It carries 2.0 to 2.9 mA per side over the
+  corners.
 - The predriver pMOS bulks sit at VDD, and a pull-up from the header node to each gate holds the
   gates about 70 mV above the drains.

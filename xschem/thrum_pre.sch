@@ -79,11 +79,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 150 200 0 0 {name=CNN model=cap_mim_m3_1 W=6.3
 C {devices/lab_pin.sym} 150 230 0 0 {name=l35 lab=outn}
 C {devices/lab_pin.sym} 150 170 0 0 {name=l36 lab=gp}
 T {85 ff, nulls cgd} 170 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RG W=5.73 L=2.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RG W=5.73 L=2.25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l37 lab=gp}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l38 lab=gn}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l39 lab=vss}
-T {gate side about 175 ohm, trims the gain} 20 390 0 0 0.2 0.2 {}
+T {l 2.25, gate-side resistance sets the gain} 20 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 50 0 0 {name=C1 model=cap_mim_m3_1 W=14.97 L=14.97 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 0 20 0 0 {name=l40 lab=outp}
 C {devices/lab_pin.sym} 0 80 0 0 {name=l41 lab=outn}
