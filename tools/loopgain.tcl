@@ -7,15 +7,20 @@ namespace eval loopgain {
     variable floor 0.01
 }
 
-# one loop a line: name, device, terminal, negative or positive
-proc loopgain::loops {path} {
-    variable terminals
+proc loopgain::slurp {path what} {
     if {![file readable $path]} {
-        error "loopgain: cannot read the loop list '$path'"
+        error "loopgain: cannot read $what '$path'"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# one loop a line: name, device, terminal, negative or positive
+proc loopgain::loops {path} {
+    variable terminals
+    set text [slurp $path "the loop list"]
     set loops {}
     set places {}
     set row 0
@@ -169,12 +174,7 @@ proc loopgain::rewrite {text cell loops} {
 
 # the fixture deck's circuit, its includes made absolute
 proc loopgain::fixture {path} {
-    if {![file readable $path]} {
-        error "loopgain: cannot read the fixture '$path'"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [slurp $path "the fixture"]
     set lines {}
     foreach line [lrange [lines $text] 1 end] {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} {
@@ -233,12 +233,7 @@ proc loopgain::deck {fixture header netlist loops options} {
 
 # a failed operating point silently becomes a transient one, which is no operating point
 proc loopgain::check {path} {
-    if {![file readable $path]} {
-        error "loopgain: cannot read the ngspice log '$path'"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [slurp $path "the ngspice log"]
     set row 0
     foreach line [split $text \n] {
         incr row
