@@ -329,6 +329,33 @@ Poly resistor noise
    ``res_high_po`` at tt, ss_cold and ff_hot, so the resistors make their thermal noise in this
    ngspice. The rows resistor_noise_rf and resistor_noise_bias hold it at every corner.
 
+AM-PM by stage
+--------------
+
+``drive`` prints each stage's phase change from the lowest level to P1dB. The stages add up to
+the chain's phase at P1dB, and AM-PM is the largest deviation up to there. From
+``signoff run signoff/thrum.toml``, schematic, in degrees:
+
+======= ======== ========= =========== ============ ======= =====
+Corner  input    predriver transformer output stage total   AM-PM
+======= ======== ========= =========== ============ ======= =====
+tt      +1.32    +3.65     +0.75       -4.54        +1.18   1.18
+ss_cold +0.69    +3.86     +1.06       -4.14        +1.47   1.47
+ss_hot  +1.09    +4.45     +0.01       -2.17        +3.38   3.38
+ff_cold +1.45    +3.50     +1.98       -7.24        -0.31   0.52
+ff_hot  +0.43    +2.30     +0.69       -5.72        -2.31   2.31
+======= ======== ========= =========== ============ ======= =====
+
+The input term is the gate capacitance through the input network, which the width ratio sets.
+The predriver term is the primary's load moving with the common-gate stage's input, and the
+output-stage term is that stage's own expansion, which more M1 current shrinks. In release 0.1
+the predriver term at tt was +5.6 to +6.3 deg near P1dB and the output stage's -3.1 to -4.0 deg.
+Holding M1's current over the supply removed the large totals at the crossings. M1's length
+trades the two terms: at L = 0.25 um the output stage gave -3.0 deg and the predriver +2.6 deg at
+tt, at L = 0.18 um -3.8 and +3.8 deg (``drive``, schematic, before the cap was retuned), because
+less expansion puts P1dB at a lower drive, where the predriver has moved less. ss_hot stays the
+worst corner because its output-stage term is the smallest and cancels least of the predriver's.
+
 Crossings
 ---------
 
@@ -337,28 +364,36 @@ The locked corners pair slow devices with 1.62 V and high resistors and MIM, and
 schematic), gave 9.56 dB of gain at ff, 85 C, 1.98 V with resistors and MIM high, 11.38 dB and an
 unbracketed P1dB at ss, 85 C, 1.98 V, 5.75 dBm of P1dB at ss, -40 C, 1.62 V with resistors and
 MIM low, and 9.3 and 10.7 deg of AM-PM at ss, -40 C, 1.98 V and ff, -40 C, 1.98 V with resistors
-high. Each came from the output stage's current falling with the supply. The changed design gives
-the figures below, from ``make crossings`` on the schematic (``sp``, ``drive``, ``test`` and
-``startup``). The first three rows are held in CI by the rows gain_supply, op1db_supply,
-ampm_supply, pae_supply, testmode_supply and startup_supply at 1.62 and 1.98 V, the last four by
-``signoff/thrum_cross.toml``.
+high. Each came from the output stage's current falling with the supply.
 
-=========================================== ====== ====== ====== ===== ====== ======
-Crossing                                    Gain   P1dB   AM-PM  PAE   Test   Start
-                                            dB     dBm    deg    %     dB     us
-=========================================== ====== ====== ====== ===== ====== ======
-ss, -40 C, 1.98 V, resistors and MIM high   15.84  6.88   1.71   10.81 0.36   0.22
-ss, 85 C, 1.98 V, resistors and MIM high    13.44  8.01   2.78   11.87 0.24   0.16
-ff, 85 C, 1.62 V, resistors and MIM low     13.27  7.70   2.08   11.47 0.38   0.13
-ff, 85 C, 1.98 V, resistors and MIM high    12.48  7.43   2.02   10.88 0.23   0.13
-ff, -40 C, 1.98 V, resistors and MIM high   15.04  7.02   1.57   11.30 0.22   0.18
-ss, -40 C, 1.62 V, resistors and MIM low    15.19  7.77   0.34   13.75 0.44   0.28
-ss, 85 C, 1.62 V, resistors and MIM low     13.91  8.78   1.22   13.85 0.37   0.25
-=========================================== ====== ====== ====== ===== ====== ======
+The changed design gives the figures below on the schematic. The first three rows come from
+``signoff run signoff/thrum.toml`` (the rows named ``*_supply``, at 1.62 and 1.98 V), the others
+from ``signoff run signoff/thrum_cross.toml``, and both hold every one of them in CI. The last four
+are double crossings, the resistor crossings at the other supply. ``make crossings`` reruns the
+first seven with every bench printed.
 
-Every row holds at every crossing. The thinnest are the gain at ff, 85 C, 1.98 V with resistors
-high (0.48 dB) and P1dB at ss, -40 C, 1.98 V (0.88 dB). The predriver's pMOS leaves saturation
-before P1dB at ff, 85 C, 1.62 V (-0.108 V), as it does at ff_hot. The saturation row is held at
-tt and ss_hot only, and AM-PM there is 2.08 deg. Supply power is 50.2 mW at ss, 85 C, 1.98 V, where
-no row holds it. The double crossing of supply and resistors (slow devices at 1.98 V with the
-resistors low) was not run.
+=========================================== ====== ====== ====== ===== ====== ====== ======
+Crossing                                    Gain   P1dB   AM-PM  PAE   Stress Test   Start
+                                            dB     dBm    deg    %     V      dB     us
+=========================================== ====== ====== ====== ===== ====== ====== ======
+ss, -40 C, 1.98 V, resistors and MIM high   16.08  6.91   1.76   10.89 1.90   0.36   0.22
+ss, 85 C, 1.98 V, resistors and MIM high    13.64  8.04   2.81   11.96 1.74   0.23   0.16
+ff, 85 C, 1.62 V, resistors and MIM low     13.48  7.71   2.10   11.54 1.54   0.36   0.13
+ff, 85 C, 1.98 V, resistors and MIM high    12.68  7.45   2.03   10.95 1.57   0.23   0.13
+ff, -40 C, 1.98 V, resistors and MIM high   15.26  7.06   1.62   11.39 1.75   0.21   0.18
+ss, -40 C, 1.62 V, resistors and MIM low    15.46  7.79   0.35   13.82 1.89   0.52   0.28
+ss, 85 C, 1.62 V, resistors and MIM low     14.14  8.80   1.25   13.94 1.70   0.39   0.25
+ff, 85 C, 1.62 V, resistors and MIM high    12.04  6.79   2.17   12.00 1.50
+ss, -40 C, 1.98 V, resistors and MIM low    16.64  8.76   0.63   12.36 1.99
+ff, -40 C, 1.62 V, resistors and MIM high   14.54  6.63   1.93   13.17 1.68
+ss, 85 C, 1.98 V, resistors and MIM low     14.80  9.38   1.26   12.24 1.78
+=========================================== ====== ====== ====== ===== ====== ====== ======
+
+Every row holds at the single crossings. At the double crossings the stress reaches 1.99 V at
+ss, -40 C, 1.98 V with resistors low, which is listed in ``signoff/pending``, and the gain is
+12.04 dB at ff, 85 C, 1.62 V with resistors high. The gate-side resistor trades one against the
+other: at L = 2.0 um they were 1.970 V and 11.83 dB. The gain over the whole range spans 12.0 to
+16.6 dB, mostly from temperature and the resistors' share of the predriver cap. The predriver's
+pMOS leaves saturation before P1dB at ff, 85 C, 1.62 V (-0.109 V), as it does at ff_hot, where no
+row holds it and AM-PM is 2.10 deg. Supply power reaches 50.3 mW at ss, 85 C, 1.98 V, where no
+row holds it.
