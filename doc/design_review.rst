@@ -310,9 +310,10 @@ Changes since the reviews
 
 The first cut met every binding row at tt but missed gain, P1dB and PAE at the slow and hot
 corners, and release 0.1 missed them again at the crossings and with mismatch. The changes below
-are recorded in the design notes with their causes. The bias changes were read by the third
-review's reader before they were tuned, and its findings are cases 10 to 16 above. The drawn
-cores will be reviewed with their layout.
+are recorded in the design notes with their causes. The changed bias was read by the third
+review's reader once its structure had changed and before the last retune of the cap mix, the
+gate-side resistor and vg2, and its findings are cases 10 to 16 above. The drawn cores will be
+reviewed with their layout.
 
 - The interstage current gain is 0.96, not 1.2 to 1.5, because a plain common-gate stage keeps
   Zin,CG at 21 ohm or more. The predriver carries the gain instead.
