@@ -110,8 +110,8 @@ to a copy, and each must fail its row.
 
 One run of each bench at tt takes the CPU seconds below on this machine, from `signoff sim ...
 --corner tt --samples 0` divided by the runs it made (the supply rows add runs at 1.62 and
-1.98 V). The whole `signoff run signoff/thrum.toml` took 385 s of wall time for its rows and
-54 s for the planted faults on 8 cores, and `signoff/thrum_cross.toml` 56 s.
+1.98 V). One `.ci/run` on a clean clone took 10 minutes of wall time on 8 cores: 426 s for the
+rows of `signoff/thrum.toml`, 43 s for its planted faults and 60 s for `signoff/thrum_cross.toml`.
 
 | Bench | What runs | CPU s |
 |---|---|---|
