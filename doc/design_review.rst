@@ -245,7 +245,8 @@ notes or the benches.
      - The least mu lay at 12 GHz, the top of the sweep, at every corner.
      - stability unseen
      - ``sp`` sweeps to 40 GHz and prints where the least mu lies.
-     - ``sp`` (mu_min_hz).
+     - ``sp`` (mu_min_hz). The measurement fails a sweep that ends below 40 GHz (tcltests
+       sparam-8 and sparam-9).
      - yes
    * - 9
      - Halving the pMOS lowers AM-PM, so the model half of pmos_half cannot be caught.

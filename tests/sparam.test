@@ -6,7 +6,7 @@ source [file join $here synth.tcl]
 source [file join $here .. tools sparam.tcl]
 
 # rows of {frequency s11 s12 s21 s22}, each s a {real imaginary} pair
-proc sweep {rows} {
+proc sweep {rows {top 0}} {
     set lines {}
     foreach row $rows {
         set line [list [lindex $row 0]]
@@ -17,7 +17,7 @@ proc sweep {rows} {
     }
     set path [makeFile {} sp.dat]
     synth::write $path {frequency s11r s11i s12r s12i s21r s21i s22r s22i} $lines
-    return [sparam::measure [wave::load $path {} frequency] {-frequency 2.4e9}]
+    return [sparam::measure [wave::load $path {} frequency] [list -frequency 2.4e9 -top $top]]
 }
 
 proc figures {result} {
@@ -59,3 +59,15 @@ test sparam-7 {a missing frequency option fails} -body {
 } -returnCodes error -match glob -result {*-frequency is required*}
 
 cleanupTests
+
+test sparam-8 {a sweep that stops short of the top frequency fails} -body {
+    set good {{0.5 0} {0 0} {0 4} {0.5 0}}
+    sweep [list [list 2.4e9 {*}$good] [list 12e9 {*}$good]] 40e9
+} -returnCodes error -match glob -result {*ends at 1.2*e+10 Hz, below 40e9 Hz*}
+
+test sparam-9 {a sweep that reaches the top frequency passes} -body {
+    set good {{0.5 0} {0 0} {0 4} {0.5 0}}
+    set bad {{0.9 0} {0.3 0} {3 0} {0.9 0}}
+    set result [sweep [list [list 2.4e9 {*}$good] [list 40e9 {*}$bad]] 40e9]
+    list [format %.3f [dict get $result mu_min]] [format %.3g [dict get $result mu_min_hz]]
+} -result {0.101 4e+10}

@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval sparam {
-    variable usage "sparam.tcl FILE -frequency HZ"
-    variable defaults {-frequency ""}
+    variable usage "sparam.tcl FILE -frequency HZ ?-top HZ?"
+    variable defaults {-frequency "" -top 0}
 }
 
 proc sparam::mu {s11 s12 s21 s22} {
@@ -49,6 +49,10 @@ proc sparam::measure {data options} {
     }
     if {$gain eq ""} {
         error "sparam: the sweep has no point at $target Hz"
+    }
+    set top [dict get $options -top]
+    if {$frequency < $top * (1 - 1e-6)} {
+        error "sparam: the sweep ends at $frequency Hz, below $top Hz"
     }
     return [dict create gain_db $gain mu_min $worst mu_min_hz $where]
 }
