@@ -392,8 +392,10 @@ ss, 85 C, 1.98 V, resistors and MIM low     14.80  9.38   1.26   12.24 1.78
 Every row holds at the single crossings. At the double crossings the stress reaches 1.99 V at
 ss, -40 C, 1.98 V with resistors low, which is listed in ``signoff/pending``, and the gain is
 12.04 dB at ff, 85 C, 1.62 V with resistors high. The gate-side resistor trades one against the
-other: at L = 2.0 um they were 1.970 V and 11.83 dB. The gain over the whole range spans 12.0 to
-16.6 dB, mostly from temperature and the resistors' share of the predriver cap. The predriver's
+other: at L = 2.0 um they were 1.970 V and 11.83 dB. A cap taking 75% from the core left the
+stress at 1.990 V, because both shares of the cap rise about equally with the resistors low at
+-40 C. The gain over the whole range spans 12.0 to 16.6 dB, mostly from temperature and the
+resistors' effect on the predriver cap. The predriver's
 pMOS leaves saturation before P1dB at ff, 85 C, 1.62 V (-0.109 V), as it does at ff_hot, where no
 row holds it and AM-PM is 2.10 deg. Supply power reaches 50.3 mW at ss, 85 C, 1.98 V, where no
 row holds it.
