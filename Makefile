@@ -16,7 +16,7 @@ build/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 
 test: netlist
 	tclsh tests/all.tcl

@@ -324,6 +324,16 @@ Negative resistance in the vg2 decoupling
    start-up row met, and -15 ohm aborted after EN returned. mu cannot see this, so the start-up
    row stands for it.
 
+Noise rows without a supply
+   The first rows on ``resnoise`` ended in an error in ``signoff run``, because the deck never uses
+   {vdd}, which every corner sets. A lone resistor has no supply, so each row says so in its reason.
+
+Crossing runs stopped at the first miss
+   ``make crossings`` runs ``signoff sim`` with ``--corner``, which also applies the rows held at
+   tt alone (pdc, ampm_stretch) at the slow and fast corners, where they can miss. The target
+   stopped after the first such run. Each run now goes on, and the figures are read from its
+   output, while the crossing rows themselves are held in CI.
+
 Poly resistor noise
    ``resnoise`` gives a noise density of 0.9996 to 1.0000 times 4kTR for the Rf and bias sizes of
    ``res_high_po`` at tt, ss_cold and ff_hot, so the resistors make their thermal noise in this

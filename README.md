@@ -82,7 +82,8 @@ the specification's ranges.
 
 The supply rows run every corner at both 1.62 and 1.98 V. `signoff/thrum_cross.toml` holds gain,
 mu, P1dB, AM-PM, PAE, stress, test mode and start-up with resistors and MIM high against fast
-devices and low against slow ones, at both supplies. Its worst figures are 12.68 dB of gain, 7.06
+devices and low against slow ones, at both supplies. In `signoff run signoff/thrum_cross.toml`
+(schematic) its worst figures are 12.68 dB of gain, 7.06
 dBm of P1dB, 2.03 deg of AM-PM and 10.9% of PAE at the crossings at the corners' own supply.
 At the other supply the gain is 12.04 dB at ff, 85 C, 1.62 V with resistors high, and the stress
 is 1.99 V at ss, -40 C, 1.98 V with resistors low, which stays open in `signoff/pending`. The
@@ -95,7 +96,9 @@ tanks, which is retuned with the MIMs. Against that the schematic keeps 0.92 dB 
 ss_hot (0.68 dB at the resistor crossing at ff_hot), 1.7 dB of P1dB at ss_cold (0.9 dB at the
 supply crossing), 1.1 deg of AM-PM at the worst mismatch sample, 0.8 points of PAE at ff_hot and
 0.05 V of device stress at ss_cold. PAE and stress are the thinnest. The predriver's saturation
-margin at ss_hot with mismatch, 12 mV, is the thinnest of the project's rows.
+margin at ss_hot with mismatch, 12 mV, is the thinnest of the project's rows. Mismatch was run at
+the five corners only, on `drive` and `test`. The crossings and the bias benches (`startup`,
+`ramp`, `loop`) ran without mismatch.
 
 ### What is open
 
@@ -177,5 +180,5 @@ of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is list
 | `benches/` | the ngspice benches that `signoff` runs, and the loop list of the loop-gain bench |
 | `tools/` | the transformer sizing script, the measurements that the benches call and the loop-gain bench |
 | `tests/` | tcltest suites, and the planted faults as patches in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`thrum.toml` and the resistor crossings in `thrum_cross.toml`), the benches and cells they share (`thrum.benches.toml`), the locked limits and the pending list |
 | `doc/` | the design review and the design notes |
