@@ -407,5 +407,9 @@ stress at 1.990 V, because both shares of the cap rise about equally with the re
 -40 C. The gain over the whole range spans 12.0 to 16.6 dB, mostly from temperature and the
 resistors' effect on the predriver cap. The predriver's
 pMOS leaves saturation before P1dB at ff, 85 C, 1.62 V (-0.109 V), as it does at ff_hot, where no
-row holds it and AM-PM is 2.10 deg. Supply power reaches 50.3 mW at ss, 85 C, 1.98 V, where no
+row holds it and AM-PM is 2.10 deg. With the 8 and 16 mismatch samples at ss, -40 C, 1.98 V,
+ff, 85 C, 1.98 V with resistors high and ss, -40 C, 1.62 V with resistors low (run once with
+``signoff sim`` on a copy of ``signoff/thrum_cross.toml`` with samples), the worst were 6.78 dBm
+of P1dB, 10.8% of PAE, 2.45 deg of AM-PM and 1.96 V of stress, all at ss, -40 C, 1.98 V, and
+0.60 dB of test-mode error. Supply power reaches 50.3 mW at ss, 85 C, 1.98 V, where no
 row holds it.

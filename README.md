@@ -96,9 +96,13 @@ tanks, which is retuned with the MIMs. Against that the schematic keeps 0.92 dB 
 ss_hot (0.68 dB at the resistor crossing at ff_hot), 1.7 dB of P1dB at ss_cold (0.9 dB at the
 supply crossing), 1.1 deg of AM-PM at the worst mismatch sample, 0.8 points of PAE at ff_hot and
 0.05 V of device stress at ss_cold. PAE and stress are the thinnest. The predriver's saturation
-margin at ss_hot with mismatch, 12 mV, is the thinnest of the project's rows. Mismatch was run at
-the five corners only, on `drive` and `test`. The crossings and the bias benches (`startup`,
-`ramp`, `loop`) ran without mismatch.
+margin at ss_hot with mismatch, 12 mV, is the thinnest of the project's rows. In CI mismatch runs at
+the five corners, on `drive` and `test`. Once, outside CI, the same 8 and 16 samples ran at three
+crossings (ss, -40 C, 1.98 V; ff, 85 C, 1.98 V with resistors high; ss, -40 C, 1.62 V with
+resistors low) with `signoff sim` on a copy of `signoff/thrum_cross.toml` that adds the samples:
+the worst were 6.78 dBm of P1dB, 10.8% of PAE, 2.45 deg of AM-PM, 1.96 V of stress (all at
+ss, -40 C, 1.98 V) and 0.60 dB of test-mode error. The bias benches (`startup`, `ramp`, `loop`)
+ran without mismatch.
 
 ### What is open
 
