@@ -1,10 +1,14 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := thrum_pre thrum_out thrum_bias thrum_det
 NETLISTS := $(BLOCKS:%=build/%.spice)
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := thrum_pre thrum_out
+LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all netlist test drive cgg crossings clean
+.PHONY: all netlist layout extract plots test drive cgg crossings clean
 
-all: netlist
+all: netlist layout extract
 
 netlist: $(NETLISTS)
 
@@ -13,12 +17,39 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
+# each cell is drawn in a fresh folder, because Magic writes its generated devices beside it
+define draw
+build/layout/$(1)/$(1).gds: layout/$(1).tcl
+	@rm -rf build/layout/$(1) && mkdir -p build/layout/$(1)
+	cd build/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$(1).tcl \
+		< /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@test -s $$@
+
+build/merged/$(1).spice: build/layout/$(1)/$(1).gds build/$(1).spice tools/merge.tcl
+	signoff extract signoff/$(1).toml $(1)
+	@mkdir -p build/merged
+	tclsh tools/merge.tcl build/extracted/$(1).spice $$@
+endef
+$(foreach cell,$(DRAWN),$(eval $(call draw,$(cell))))
+
+layout: $(LAYOUTS)
+
+# the benches simulate these netlists, signoff's own extraction with each device's fingers joined
+extract: $(MERGED)
+
+# the layout plots of the documents; generated, so remake them after a change to either cell
+plots: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+		klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$cell/$$cell.gds \
+			-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/$$cell.png || exit 1; \
+	done
+
 clean:
 	rm -rf build
 
 CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 
-test: netlist
+test: netlist layout extract
 	tclsh tests/all.tcl
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

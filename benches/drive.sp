@@ -21,26 +21,47 @@ venv env 0 pwl(0 0 {start} 0
 bsource emf 0 v = v(env) * sin(2 * pi * freq * time)
 rsource emf rfin 50
 
+* sense copies of the predriver's devices
+* extraction renumbers the drawn devices, so vdsat and the header current are read from copies of
+* the same size held at the predriver's node voltages by buffers, which draw nothing from the driver
+esvdd svdd 0 vdd 0 1
+esvhdr svhdr 0 xtop.vhdr 0 1
+esvdi svdi 0 xtop.xpre.vdi 0 1
+esgp sgp 0 xtop.xpre.gp 0 1
+esgn sgn 0 xtop.xpre.gn 0 1
+esoutp soutp 0 xtop.outp 0 1
+esoutn soutn 0 xtop.outn 0 1
+xsmh svdi svhdr svdd svdd sky130_fd_pr__pfet_01v8 L=0.15 W=800 nf=160 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xspp soutp sgp svdi svdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=800 nf=160 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xspn soutn sgn svdi svdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=800 nf=160 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xsnp soutp sgp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=400 nf=80 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xsnn soutn sgn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=400 nf=80 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+
 .control
 set num_threads=1
 save env emf rfout vdd vdd#branch l.xtop.xbalun.lprip#branch l.xtop.xbalun.lprin#branch
 + xtop.dp xtop.dn xtop.sp xtop.sn xtop.xout.ap xtop.xout.an xtop.vg1 xtop.vg2 xtop.outp xtop.outn
-+ xtop.xpre.gp xtop.xpre.gn xtop.xpre.vdi @m.xtop.xpre.xmh.msky130_fd_pr__pfet_01v8[id]
-+ @m.xtop.xpre.xmnp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xtop.xpre.xmnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xtop.xpre.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xtop.xpre.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ xtop.xpre.gp xtop.xpre.gn xtop.xpre.vdi @m.xsmh.msky130_fd_pr__pfet_01v8[id]
++ @m.xsnp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xsnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xspp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xspn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 4p 201n 0 8p
 let out = v(rfout)
 let pdc = -v(vdd) * i(vdd)
 
 * output stage and predriver
 let avg_iout_ma = 1e3 * (l.xtop.xbalun.lprin#branch - l.xtop.xbalun.lprip#branch)
-let avg_ipre_ma = 1e3 * @m.xtop.xpre.xmh.msky130_fd_pr__pfet_01v8[id]
+let avg_ipre_ma = 1e3 * @m.xsmh.msky130_fd_pr__pfet_01v8[id]
 let amp_drain_v = v(xtop.dp)
 let amp_primary_v = v(xtop.outp)
-let min_sat_np = v(xtop.outp) - @m.xtop.xpre.xmnp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let min_sat_nn = v(xtop.outn) - @m.xtop.xpre.xmnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let min_sat_pp = v(xtop.xpre.vdi) - v(xtop.outp) - abs(@m.xtop.xpre.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let min_sat_pn = v(xtop.xpre.vdi) - v(xtop.outn) - abs(@m.xtop.xpre.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let min_sat_np = v(xtop.outp) - @m.xsnp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let min_sat_nn = v(xtop.outn) - @m.xsnn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let min_sat_pp = v(xtop.xpre.vdi) - v(xtop.outp) - abs(@m.xspp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let min_sat_pn = v(xtop.xpre.vdi) - v(xtop.outn) - abs(@m.xspn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 
 * differential fundamentals at each stage's input and output, for the phase by stage
 let ph_input_in = v(emf)

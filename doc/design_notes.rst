@@ -268,6 +268,61 @@ Reading falls with power
    rises. A pMOS mirror to turn it round hurt the offset and the 2 ns settling. The test procedure
    reads DETREF - DET instead.
 
+Layout
+------
+
+``layout/thrum_pre.tcl`` and ``layout/thrum_out.tcl`` place Magic's own SKY130 devices and wire
+them. ``make layout`` draws both into ``build/layout/``, and ``make extract`` takes signoff's
+capacitance extraction of each (``signoff extract`` on the cell's own configuration) and joins the
+fingers of each device (``tools/merge.tcl``).
+
+The output stage is 160 x 74 um. Each of M1 and M2 is a 2 x 2 crossed quad of 25-finger units,
+side p lower left and upper right, with a two-finger dummy at both ends of every column. The
+sources leave outward to C2 and the drains into a centre channel to Cd, on lanes that mirror each
+other, and Cg1 and Cg2 flank the core. The predriver is 177 x 152 um. Its 20 columns of 8-finger
+units keep an A B B A order, each column one side in all three rows (two pMOS rows and the nMOS
+row), with the header row above. Each column collects its drains on its own met4 stripe into an
+output bus below the array. The input caps sit above, the bias resistors and CD at the sides, and
+Rg, Cn and C1 on the axis below.
+
+Extracted netlist too slow
+   Magic extracts every finger as a device of its own, 216 in the output stage and 656 in
+   the predriver. ``drive`` then took 104 CPU s at tt with the output stage alone drawn, against
+   26 s on the schematic, which would have put CI well past 30 minutes. ``tools/merge.tcl`` joins
+   parallel fingers into one device with their junction areas and perimeters added, leaves out the
+   dummies and keeps every extracted capacitor. signoff holds the joined netlist to the schematic
+   and to at least half of Magic's capacitance. With the output stage drawn, joining moved gain by
+   -0.07 dB, P1dB by -0.06 dB and AM-PM by +0.07 deg at tt (``drive``, extracted). The
+   configurations ``signoff/thrum_pre.toml`` and ``signoff/thrum_out.toml`` simulate signoff's own
+   finger-by-finger netlists.
+
+Device probes lost in the extraction
+   ``drive`` read each predriver device's vdsat and the header current from the schematic's
+   device names, which extraction renumbers. The bench now holds sense copies of the same sizes
+   at the predriver's node voltages through buffers that draw nothing from the driver. Their
+   saturation margins read 1 to 2 mV lower than the devices' own on the schematic, and under
+   mismatch each copy draws its own sample.
+
+First predriver layout lost 2 dB of gain
+   The first cut ran every drain strap along the whole 120 um row, across the other side's
+   fingers. The outputs gained 415 and 440 fF, the gates 452 fF, and gain fell to 10.94 dB at
+   ss_hot (13.56 dB at tt), against 12.9 dB on the schematic. Taking the extracted capacitance
+   off one group of nets at a time gave back 1.6 dB at ss_hot for the gates, 1.0 dB for the
+   outputs and 0.3 dB for the inputs. The redrawn cell collects each column's drains on its own
+   met4 stripe, puts the finger metal of drain and source on opposite halves, and leaves 248 and
+   255 fF on the outputs and 389 fF on each gate. About 185 fF of each gate's total is Magic
+   counting met4 over met3 across the input caps' top plates, which sits across those caps.
+
+Retuned for the drawn core
+   The input balun's secondary halves went from 2.41 to 2.0 nH to absorb the gates' wiring, C1
+   from 0.90 to 0.69 pF (13 um units) for the outputs' wiring, and Cn from 85 to 118 fF (7.5 um
+   units), which the layout allows at most, for 35 fF of same-side gate-drain wiring that Cn did
+   not cancel. With C1 at 0.90 pF the drawn core reached 9.3 dBm of P1dB at tt, which drew
+   50.6 mW at P1dB drive against the 50 mW row, and 4.0 to 4.5 deg of AM-PM at ss_hot, because the
+   predriver's swing at P1dB grew with it. Smaller C1 lowers P1dB and both of those together. At
+   0.62 pF the P1dB of mismatch sample 7 at ss_cold fell to 5.90 dBm, because that sample's header
+   cap sits 13% low and the predriver compresses first, so C1 is 0.69 pF.
+
 Benches and measurements
 ------------------------
 
@@ -344,17 +399,21 @@ AM-PM by stage
 
 ``drive`` prints each stage's phase change from the lowest level to P1dB. The stages add up to
 the chain's phase at P1dB, and AM-PM is the largest deviation up to there. From
-``signoff run signoff/thrum.toml``, schematic, in degrees:
+``signoff run signoff/thrum.toml``, with the drawn core extracted, in degrees:
 
 ======= ======== ========= =========== ============ ======= =====
 Corner  input    predriver transformer output stage total   AM-PM
 ======= ======== ========= =========== ============ ======= =====
-tt      +1.32    +3.65     +0.75       -4.54        +1.18   1.18
-ss_cold +0.69    +3.86     +1.06       -4.14        +1.47   1.47
-ss_hot  +1.09    +4.45     +0.01       -2.17        +3.38   3.38
-ff_cold +1.45    +3.50     +1.98       -7.24        -0.31   0.52
-ff_hot  +0.43    +2.30     +0.69       -5.72        -2.31   2.31
+tt      +1.31    +3.85     +0.75       -4.67        +1.24   1.24
+ss_cold +0.70    +4.22     +1.07       -4.28        +1.71   1.71
+ss_hot  +1.05    +4.66     -0.03       -2.12        +3.56   3.56
+ff_cold +1.42    +3.66     +2.08       -7.74        -0.57   0.57
+ff_hot  +0.52    +2.47     +0.73       -6.22        -2.51   2.51
 ======= ======== ========= =========== ============ ======= =====
+
+On the schematic of release 0.2 the predriver gave +4.45 deg at ss_hot and the total was
+3.38 deg. The drawn predriver's gate-drain wiring and the larger primary swing at the higher
+P1dB add about 0.2 deg there.
 
 The input term is the gate capacitance through the input network, which the width ratio sets.
 The predriver term is the primary's load moving with the common-gate stage's input, and the
@@ -376,40 +435,36 @@ unbracketed P1dB at ss, 85 C, 1.98 V, 5.75 dBm of P1dB at ss, -40 C, 1.62 V with
 MIM low, and 9.3 and 10.7 deg of AM-PM at ss, -40 C, 1.98 V and ff, -40 C, 1.98 V with resistors
 high. Each came from the output stage's current falling with the supply.
 
-The changed design gives the figures below on the schematic. The first three rows come from
-``signoff run signoff/thrum.toml`` (the rows named ``*_supply``, at 1.62 and 1.98 V), the others
-from ``signoff run signoff/thrum_cross.toml``, and both hold every one of them in CI. The last four
-are double crossings, the resistor crossings at the other supply. ``make crossings`` reruns the
-first seven with every bench printed.
+The changed design gives the figures below with the drawn core extracted (bias and detector
+schematic). The first three rows come from ``signoff run signoff/thrum.toml`` (the rows named
+``*_supply``, at 1.62 and 1.98 V), the others from ``signoff run signoff/thrum_cross.toml``, and
+both hold every one of them in CI. The last four are double crossings, the resistor crossings at
+the other supply. ``make crossings`` reruns the first seven with every bench printed.
 
 =========================================== ====== ====== ====== ===== ====== ====== ======
 Crossing                                    Gain   P1dB   AM-PM  PAE   Stress Test   Start
                                             dB     dBm    deg    %     V      dB     us
 =========================================== ====== ====== ====== ===== ====== ====== ======
-ss, -40 C, 1.98 V, resistors and MIM high   16.08  6.91   1.76   10.89 1.90   0.36   0.22
-ss, 85 C, 1.98 V, resistors and MIM high    13.64  8.04   2.81   11.96 1.74   0.23   0.16
-ff, 85 C, 1.62 V, resistors and MIM low     13.48  7.71   2.10   11.54 1.54   0.36   0.13
-ff, 85 C, 1.98 V, resistors and MIM high    12.68  7.45   2.03   10.95 1.57   0.23   0.13
-ff, -40 C, 1.98 V, resistors and MIM high   15.26  7.06   1.62   11.39 1.75   0.21   0.18
-ss, -40 C, 1.62 V, resistors and MIM low    15.46  7.79   0.35   13.82 1.89   0.52   0.28
-ss, 85 C, 1.62 V, resistors and MIM low     14.14  8.80   1.25   13.94 1.70   0.39   0.25
-ff, 85 C, 1.62 V, resistors and MIM high    12.04  6.79   2.17   12.00 1.50
-ss, -40 C, 1.98 V, resistors and MIM low    16.64  8.76   0.63   12.36 1.99
-ff, -40 C, 1.62 V, resistors and MIM high   14.54  6.63   1.93   13.17 1.68
-ss, 85 C, 1.98 V, resistors and MIM low     14.80  9.38   1.26   12.24 1.78
+ss, -40 C, 1.98 V, resistors and MIM high   16.11  6.92   1.81   10.71 1.89   0.34   0.22
+ss, 85 C, 1.98 V, resistors and MIM high    13.77  8.08   2.90   11.86 1.74   0.22   0.17
+ff, 85 C, 1.62 V, resistors and MIM low     13.92  8.27   2.20   12.73 1.58   0.32   0.14
+ff, 85 C, 1.98 V, resistors and MIM high    12.84  7.55   2.13   10.97 1.58   0.22   0.13
+ff, -40 C, 1.98 V, resistors and MIM high   15.33  7.02   1.57   11.12 1.74   0.35   0.18
+ss, -40 C, 1.62 V, resistors and MIM low    15.81  8.44   0.35   15.33 1.94   0.49   0.29
+ss, 85 C, 1.62 V, resistors and MIM low     14.56  9.34   1.57   15.25 1.76   0.42   0.26
+ff, 85 C, 1.62 V, resistors and MIM high    12.23  6.90   2.35   12.06 1.50
+ss, -40 C, 1.98 V, resistors and MIM low    17.00  9.21   0.56   13.28 2.04
+ff, -40 C, 1.62 V, resistors and MIM high   14.63  6.58   1.92   12.85 1.67
+ss, 85 C, 1.98 V, resistors and MIM low     15.20  9.87   1.61   13.29 1.84
 =========================================== ====== ====== ====== ===== ====== ====== ======
 
-Every row holds at the single crossings. At the double crossings the stress reaches 1.99 V at
-ss, -40 C, 1.98 V with resistors low, which is listed in ``signoff/pending``, and the gain is
-12.04 dB at ff, 85 C, 1.62 V with resistors high. The gate-side resistor trades one against the
-other: at L = 2.0 um they were 1.970 V and 11.83 dB. A cap taking 75% from the core left the
-stress at 1.990 V, because both shares of the cap rise about equally with the resistors low at
--40 C. The gain over the whole range spans 12.0 to 16.6 dB, mostly from temperature and the
-resistors' effect on the predriver cap. The predriver's
-pMOS leaves saturation before P1dB at ff, 85 C, 1.62 V (-0.109 V), as it does at ff_hot, where no
-row holds it and AM-PM is 2.10 deg. With the 8 and 16 mismatch samples at ss, -40 C, 1.98 V,
-ff, 85 C, 1.98 V with resistors high and ss, -40 C, 1.62 V with resistors low (run once with
-``signoff sim`` on a copy of ``signoff/thrum_cross.toml`` with samples), the worst were 6.78 dBm
+Every row holds at the single crossings. At the double crossings the stress reaches 2.04 V at
+ss, -40 C, 1.98 V with resistors low (1.99 V on the schematic), which is listed in
+``signoff/pending``, and the gain is 12.23 dB at ff, 85 C, 1.62 V with resistors high. On the
+schematic the gate-side resistor traded one against the other: at L = 2.0 um they were 1.970 V
+and 11.83 dB. A cap taking 75% from the core left the stress at 1.990 V, because both shares of
+the cap rise about equally with the resistors low at -40 C. The gain over the whole range spans
+12.2 to 17.0 dB, mostly from temperature and the resistors' effect on the predriver cap. The
+schematic figures for the mismatch samples at three crossings, run once outside CI, are 6.78 dBm
 of P1dB, 10.8% of PAE, 2.45 deg of AM-PM and 1.96 V of stress, all at ss, -40 C, 1.98 V, and
-0.60 dB of test-mode error. Supply power reaches 50.3 mW at ss, 85 C, 1.98 V, where no
-row holds it.
+0.60 dB of test-mode error. They were not run again on the extracted core.

@@ -134,8 +134,11 @@ Second review
      - false pass
      - Once ``thrum_pre`` and ``thrum_out`` are drawn, both benches take their extracted netlists
        and fail on a missing or stale one, and the figures are labelled as extracted.
-     - Not built yet; listed as pending until the layout exists.
-     - no
+     - Every bench of ``signoff/thrum.toml`` and ``signoff/thrum_cross.toml`` simulates the
+       extracted cells. A missing layout or netlist fails the run, and a netlist that no longer
+       matches the schematic or holds under half of Magic's capacitance is refused. The README
+       labels each figure as extracted.
+     - yes
    * - 2
      - err_db judges only the levels that fall inside -4 to 6 dBm, and nothing makes the levels
        reach either end, so a detector 2 dB wrong at 6 dBm passes at a low-gain corner.
@@ -306,6 +309,81 @@ notes or the benches.
      - off_current.
      - yes
 
+Layout review
+-------------
+
+The drawn cells were read against the rules that a differential RF core needs, from the Magic
+scripts, the extracted netlists and the layout plots. The figures come from
+``signoff extract`` on each cell (capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 1
+     - Output stage drawn as one row A B B A: one side's units sit 39 um apart and the other's 13 um,
+       so side p reached a met4 bar and side n a met3 bar, and the sources differed by 11 fF.
+     - mismatch
+     - Each device is a 2 x 2 crossed quad (side p lower left and upper right). Every lane and jog
+       of one side mirrors the other's, and ap and an are equal at 76.6 and 76.5 fF.
+     - ``lvs`` and ``pex`` of ``signoff/thrum_out.toml``.
+     - yes
+   * - 2
+     - The bottom plates of C2, Cd and C1 sit on sn, dn and outn, which adds 10.6, 5.4 and 10.7 fF
+       to vss on those nets that the other side lacks.
+     - mismatch
+     - Accepted. The differential pair sees 1 to 4% more capacitance on one side. Splitting each
+       capacitor into two units of opposite sense would even it out.
+     - ``signoff extract`` of both cells.
+     - yes
+   * - 3
+     - The first predriver ran every drain strap along the whole 120 um row across the other side's
+       fingers. Outputs gained 415 and 440 fF and the gates 452 fF, which cost 2 dB of gain at
+       ss_hot.
+     - blocks gain
+     - Each column of the A B B A array is one side in all three rows and collects its drains on its
+       own met4 stripe. Finger metal of drain and source lies on opposite halves. Outputs are now
+       248 and 255 fF, gates 389 fF.
+     - ``sp`` and ``drive`` on the extracted cells.
+     - yes
+   * - 4
+     - Strap widths: the output stage peaks at 25 mA a side, the inverters at about 15 mA, and
+       vdd, vdi and vss carry up to 17 mA of DC.
+     - reliability
+     - Output-stage lanes are 2.8 to 3.2 um of met3 and met4 per 12.5 mA unit, port tabs 5 um.
+       Predriver output buses grow with the columns they collect (0.4 um of met3 per mA) to a 6 um
+       met4 spine, and the supply straps are 2 to 5.4 um. The predriver's 1 um met2 gate buses
+       carry up to 20 mA of gate-charging current and were left narrow, because width adds gate
+       capacitance.
+     - Read from the scripts; the extraction has no resistance, so no bench checks current density.
+     - no
+   * - 5
+     - Latch-up: the substrate ring alone lies more than 15 um from the middle of the rows (Magic's
+       LU.2 and LU.3).
+     - drc
+     - A p-tap strip runs along each output-stage column and under the predriver's nMOS row, and an
+       n-tap strip between the pMOS rows.
+     - ``drc`` of both cells.
+     - yes
+   * - 6
+     - Dummies: a row that ends in an active finger etches differently from its middle.
+     - mismatch
+     - Every array ends in a two-finger dummy at each side, tied to its bulk net, so LVS drops it.
+     - ``lvs`` of both cells.
+     - yes
+   * - 7
+     - Crossed cascode drains (the layout fault swapped_drains) pass DRC.
+     - false pass
+     - LVS of ``thrum_out`` compares every device's terminals.
+     - The fault swapped_drains in ``signoff/thrum_out.toml``.
+     - yes
+
 Changes since the reviews
 -------------------------
 
@@ -313,8 +391,8 @@ The first cut met every binding row at tt but missed gain, P1dB and PAE at the s
 corners, and release 0.1 missed them again at the crossings and with mismatch. The changes below
 are recorded in the design notes with their causes. The changed bias was read by the third
 review's reader once its structure had changed and before the last retune of the cap mix, the
-gate-side resistor and vg2, and its findings are cases 10 to 16 above. The drawn cores will be
-reviewed with their layout.
+gate-side resistor and vg2, and its findings are cases 10 to 16 above. The drawn cores were read
+against the layout review table above.
 
 - The interstage current gain is 0.96, not 1.2 to 1.5, because a plain common-gate stage keeps
   Zin,CG at 21 ohm or more. The predriver carries the gain instead.
@@ -328,5 +406,8 @@ reviewed with their layout.
   its current no longer falls with the supply (it rises 8% from 1.62 to 1.98 V at tt, through
   the replica's drain voltage). It carries 2.0 to 2.9 mA per side over the
   corners.
+- ``thrum_pre`` and ``thrum_out`` are drawn, and every bench simulates their extracted netlists
+  with the fingers of each device joined. For the drawn core's wiring the input balun's
+  secondary halves went from 2.41 to 2.0 nH, C1 from 0.90 to 0.69 pF and Cn from 85 to 118 fF.
 - The predriver pMOS bulks sit at VDD, and a pull-up from the header node to each gate holds the
   gates about 70 mV above the drains.

@@ -41,14 +41,14 @@ kn lprin lsec {kx}
 xcsec rfout vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 mf=3 m=3
 .ends
 
-* 50 ohm single-ended to the predriver's gate side, its input capacitance absorbed
+* 50 ohm single-ended to the predriver's gate side, the gates' capacitance and their drawn wiring absorbed
 .subckt thrum_match_in rfin inp inn vss
 xcp rfin vss sky130_fd_pr__cap_mim_m3_1 W=9.05 L=9.05 MF=1
 lpri rfin pri1 1.77n
 rpri pri1 vss 2.669
-lsa inp sa1 2.41n
+lsa inp sa1 2.0n
 rsa sa1 vss 3.634
-lsb vss sb1 2.41n
+lsb vss sb1 2.0n
 rsb sb1 inn 3.634
 kps lpri lsa 0.8
 kpn lpri lsb 0.8

@@ -10,16 +10,9 @@ xbias en vg1 vg2 vhdr vbdet vdd vss thrum_bias
 xdet dp dn test_en vbdet det detref vdd vss thrum_det
 
 * wire loads
-* estimated from the floorplan: about 0.1 fF/um of metal 4 and 5 over the routes below, plus pad
-* and coil terminals on the RF nets. They stand in for extraction until each block is drawn.
-cwire_inp inp vss 25f
-cwire_inn inn vss 25f
-cwire_outp outp vss 30f
-cwire_outn outn vss 30f
-cwire_sp sp vss 30f
-cwire_sn sn vss 30f
-cwire_dp dp vss 40f
-cwire_dn dn vss 40f
+* estimated from the floorplan for the blocks that are still schematic: about 0.1 fF/um of metal 4
+* and 5 over the bias and detector routes. The drawn thrum_pre and thrum_out bring their own
+* extracted wiring, so their RF nets carry none here.
 cwire_vg1 vg1 vss 20f
 cwire_vg2 vg2 vss 20f
 cwire_vhdr vhdr vss 20f

@@ -71,23 +71,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -150 0 0 {name=CCN model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 650 -120 0 0 {name=l31 lab=inn}
 C {devices/lab_pin.sym} 650 -180 0 0 {name=l32 lab=gn}
 T {4 pf, 3x the gate} 670 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -150 200 0 0 {name=CNP model=cap_mim_m3_1 W=6.35 L=6.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -150 200 0 0 {name=CNP model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -150 230 0 0 {name=l33 lab=outp}
 C {devices/lab_pin.sym} -150 170 0 0 {name=l34 lab=gn}
-T {85 ff, nulls cgd} -130 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 200 0 0 {name=CNN model=cap_mim_m3_1 W=6.35 L=6.35 MF=1 spiceprefix=X}
+T {118 ff, nulls cgd and the drawn gate-drain wiring} -130 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 200 0 0 {name=CNN model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 230 0 0 {name=l35 lab=outn}
 C {devices/lab_pin.sym} 150 170 0 0 {name=l36 lab=gp}
-T {85 ff, nulls cgd} 170 190 0 0 0.2 0.2 {}
+T {118 ff, nulls cgd and the drawn gate-drain wiring} 170 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RG W=5.73 L=2.25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l37 lab=gp}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l38 lab=gn}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l39 lab=vss}
 T {l 2.25, gate-side resistance sets the gain} 20 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 50 0 0 {name=C1 model=cap_mim_m3_1 W=14.97 L=14.97 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 50 0 0 {name=C1 model=cap_mim_m3_1 W=13 L=13 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 0 20 0 0 {name=l40 lab=outp}
 C {devices/lab_pin.sym} 0 80 0 0 {name=l41 lab=outn}
-T {0.9 pf, tunes the primary with the drains} 20 40 0 0 0.2 0.2 {}
+T {0.69 pf, tunes the primary with the drains and their wiring} 20 40 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -900 -600 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -900 -580 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -900 -560 0 0 {name=p3 lab=outp}
