@@ -296,6 +296,13 @@ Extracted netlist too slow
    configurations ``signoff/thrum_pre.toml`` and ``signoff/thrum_out.toml`` simulate signoff's own
    finger-by-finger netlists.
 
+Extraction refused before the joined netlist existed
+   ``signoff extract signoff/thrum.toml`` fails while the joined netlist that its ``extracted`` key
+   names is missing, so the first ``make extract`` stopped. The Makefile extracts each cell through
+   its own configuration, which names no such netlist. The first joined netlist of the predriver
+   also failed, because Magic writes a dummy's perimeter as ``ps=1.25516k``, and
+   ``tools/merge.tcl`` now reads SPICE suffixes (test merge-9).
+
 Device probes lost in the extraction
    ``drive`` read each predriver device's vdsat and the header current from the schematic's
    device names, which extraction renumbers. The bench now holds sense copies of the same sizes
@@ -467,4 +474,8 @@ the cap rise about equally with the resistors low at -40 C. The gain over the wh
 12.2 to 17.0 dB, mostly from temperature and the resistors' effect on the predriver cap. The
 schematic figures for the mismatch samples at three crossings, run once outside CI, are 6.78 dBm
 of P1dB, 10.8% of PAE, 2.45 deg of AM-PM and 1.96 V of stress, all at ss, -40 C, 1.98 V, and
-0.60 dB of test-mode error. They were not run again on the extracted core.
+0.60 dB of test-mode error. On the extracted core the same run gave 5.81 dBm of P1dB and 9.26%
+of PAE at ss, -40 C, 1.98 V in sample 7, whose header cap sits about 13% low, with 8.5 mA in
+the predriver against 9.8 mA at nominal. Mismatch of the samples is drawn in netlist order, so the
+joined netlist draws other values than the schematic did. The other two crossings held (6.97 dBm,
+10.27%, 2.43 deg, 1.96 V and 0.58 dB at worst). The miss is open in ``signoff/pending``.

@@ -116,11 +116,20 @@ saturation margin with mismatch at ss_hot (16 mV) and the stress at ss_cold (0.0
 mismatch runs at the five corners, on `drive` and `test`; the bias benches (`startup`, `ramp`,
 `loop`) run without mismatch.
 
+Once, outside CI, the 8 and 16 mismatch samples ran at three crossings on the extracted core
+(`signoff sim` on a copy of `signoff/thrum_cross.toml` that adds the samples). At ss, -40 C,
+1.98 V with resistors and MIM high, sample 7 misses P1dB (5.81 dBm) and PAE (9.26%), and a second
+sample PAE (9.98%). That sample's header cap sits about 13% low, so the predriver's current sets
+its compression. This is open in `signoff/pending` as crossing_mismatch. At ff, 85 C, 1.98 V with
+resistors high and at ss, -40 C, 1.62 V with resistors low every row holds: the worst are
+6.97 dBm of P1dB, 10.27% of PAE, 2.43 deg of AM-PM, 1.96 V of stress and 0.58 dB of test-mode
+error. On the schematic the same three crossings held, at 6.78 dBm and 10.8% at worst.
+
 ### What is open
 
 `signoff/pending`, which CI prints, lists what is not met or not built: the model and ACPR
 benches, the circuit fault that must move a model figure and the tester procedure (all release
-0.3), and the stress at one double crossing. The planted faults no_startup (start-up device's
+0.3), the stress at one double crossing, and P1dB and PAE with mismatch at one crossing. The planted faults no_startup (start-up device's
 drain on the wrong net) and pmos_half (predriver pMOS at half width, in the schematic and the
 layout) are patches in `tests/cases/` that `signoff run signoff/thrum.toml` applies to a copy,
 and each must fail its row. The layout fault swapped_drains (the output stage's cascode drains
@@ -133,7 +142,9 @@ from `signoff sim ... --corner tt --samples 0 -j 1`, less about 11 s that each s
 spends holding the extracted netlists to the schematic, divided by the runs it made (the supply
 rows add runs at 1.62 and 1.98 V). In `signoff/thrum_pre.toml` DRC takes 24 s, LVS 10 s,
 extraction 9 s and the `stage` rows 14 s; in `signoff/thrum_out.toml` 16, 4, 4 and 6 s, and its
-planted fault 10 s. WALLTIME
+planted fault 10 s. One `.ci/run` on a clean clone took 11.5 minutes of wall time on 8 cores:
+452 s for the rows of `signoff/thrum.toml`, 84 s for its planted faults, 86 s for
+`signoff/thrum_cross.toml` and about a minute for the two cell configurations.
 
 | Bench | What runs | CPU s |
 |---|---|---|
