@@ -476,6 +476,7 @@ schematic figures for the mismatch samples at three crossings, run once outside 
 of P1dB, 10.8% of PAE, 2.45 deg of AM-PM and 1.96 V of stress, all at ss, -40 C, 1.98 V, and
 0.60 dB of test-mode error. On the extracted core the same run gave 5.81 dBm of P1dB and 9.26%
 of PAE at ss, -40 C, 1.98 V in sample 7, whose header cap sits about 13% low, with 8.5 mA in
-the predriver against 9.8 mA at nominal. Mismatch of the samples is drawn in netlist order, so the
-joined netlist draws other values than the schematic did. The other two crossings held (6.97 dBm,
+the predriver against 9.8 mA at nominal. The two netlists name and order their devices
+differently, and whether a sample number gives the same draws on both was not checked. The other
+two crossings held (6.97 dBm,
 10.27%, 2.43 deg, 1.96 V and 0.58 dB at worst). The miss is open in ``signoff/pending``.
