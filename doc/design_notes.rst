@@ -320,6 +320,26 @@ First predriver layout lost 2 dB of gain
    255 fF on the outputs and 389 fF on each gate. About 185 fF of each gate's total is Magic
    counting met4 over met3 across the input caps' top plates, which sits across those caps.
 
+Output stage first drawn as one row
+   The first output stage put each device's four units in one row, A B B A. One side's units
+   then sat 39 um apart and the other's 13 um, so side p reached a met4 bar and side n a met3 bar,
+   ap's units were joined by a 51 um bridge over an, and sp and sn differed by 11 fF. Each device
+   is now a 2 x 2 crossed quad whose lanes mirror each other, and ap and an come out at 76.6 and
+   76.5 fF. What remains between sp and sn, and between dp and dn, is the bottom plates of C2 and
+   Cd, which the schematic puts on sn and dn.
+
+Vias that drew nothing
+   A via2 drawn 0.2 um wide paints no cut in Magic, and neither DRC deck reports it; only LVS
+   showed the open nets. Vias are now drawn at least at their minimum, 0.28 um for via2 and
+   0.32 um for via3. A 0.6 um via1 on a finger stripe gets two cuts with too little end enclosure
+   (via.5a) and failed DRC 1,920 times, so a stripe via is 0.5 um or at least 0.8 um.
+
+Planted pMOS fault no longer simulated
+   pmos_half patched the schematic alone. Once the benches simulated the layout, the patched
+   schematic no longer matched the extracted netlist, every run of op1db ended in an error, and
+   signoff counts an error as no catch. The patch now also leaves the second pMOS row of the
+   layout unplaced, so LVS still matches and op1db fails at the slow corners.
+
 Retuned for the drawn core
    The input balun's secondary halves went from 2.41 to 2.0 nH to absorb the gates' wiring, C1
    from 0.90 to 0.69 pF (13 um units) for the outputs' wiring, and Cn from 85 to 118 fF (7.5 um
