@@ -6,9 +6,9 @@ DRAWN := thrum_pre thrum_out
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all netlist layout extract plots test drive cgg crossings clean
+.PHONY: all netlist layout extract model plots test drive cgg crossings acpr-sweep datasheet clean
 
-all: netlist layout extract
+all: netlist layout extract model
 
 netlist: $(NETLISTS)
 
@@ -34,6 +34,13 @@ $(foreach cell,$(DRAWN),$(eval $(call draw,$(cell))))
 
 layout: $(LAYOUTS)
 
+# the behavioural model, which signoff loads into every ngspice run
+model: build/thrum_drv.osdi
+
+build/thrum_drv.osdi: model/thrum_drv.va
+	@mkdir -p build
+	openvaf $< -o $@
+
 # the benches simulate these netlists, signoff's own extraction with each device's fingers joined
 extract: $(MERGED)
 
@@ -47,9 +54,10 @@ plots: $(LAYOUTS)
 clean:
 	rm -rf build
 
+comma := ,
 CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 
-test: netlist layout extract
+test: netlist layout extract model
 	tclsh tests/all.tcl
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -58,15 +66,33 @@ test: netlist layout extract
 		[ $$status -eq 0 ] || exit $$status; \
 	done
 
-drive: netlist
+drive: netlist model
 	signoff sim signoff/thrum.toml drive --corner tt --samples 0
 
-cgg: netlist
+cgg: netlist model
 	signoff sim signoff/thrum.toml cgg --corner tt,ss_cold,ss_hot --samples 0 --out build/cgg
 
 # --corner also applies the rows held at tt alone (pdc, ampm_stretch), which may miss at these
 # corners, so each run goes on after a miss and the figures are read from its output
-crossings: netlist
+crossings: netlist model
 	-signoff sim signoff/thrum_cross.toml sp drive startup test --out build/crossings/rc
 	-signoff sim signoff/thrum.toml sp drive startup test --corner ss_cold,ss_hot --at vdd=1.98 --samples 0 --out build/crossings/slow
 	-signoff sim signoff/thrum.toml sp drive startup test --corner ff_hot --at vdd=1.62 --samples 0 --out build/crossings/fast
+
+# ACPR of the model against back-off at every corner, one table per corner in build/acpr_sweep
+ACPR_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+acpr-sweep: netlist extract model
+	signoff sim signoff/thrum.toml acpr -D acpr_table=0,2,4,6,8,10,12 --corner $(ACPR_CORNERS) \
+		--samples 0 -j 5 --out build/acpr_sweep/runs
+	for corner in $(subst $(comma), ,$(ACPR_CORNERS)); do \
+		cp build/acpr_sweep/runs/spec/acpr/$$corner/acpr_table.txt build/acpr_sweep/$$corner.txt || exit 1; \
+	done
+
+# the datasheet's curves in doc/; the rows held at tt alone miss at the other corners, so the
+# verdict of these runs is not read, and tools/datasheet.tcl fails on any output that is missing
+DATASHEET_CORNERS := tt,ss_hot,ff_cold,ff_hot
+
+datasheet: netlist extract model acpr-sweep plots
+	-signoff sim signoff/thrum.toml drive sp test --corner $(DATASHEET_CORNERS) --samples 0 -j 4 --out build/datasheet
+	tclsh tools/datasheet.tcl build/datasheet -corners $(DATASHEET_CORNERS) -out doc -acpr build/acpr_sweep

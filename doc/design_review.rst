@@ -254,10 +254,12 @@ notes or the benches.
    * - 9
      - Halving the pMOS lowers AM-PM, so the model half of pmos_half cannot be caught.
      - fault unseen
-     - The circuit fault that must move a model figure will be a slip that raises AM-PM. It is
-       built with the model.
-     - Listed in ``signoff/pending``.
-     - no
+     - The circuit fault that moves a model figure is a slip that raises AM-PM: the vg1 replica
+       in the bias drawn with eight fingers instead of four, so the output stage runs at about
+       half its current.
+     - The fault replica_wide fails the row model_ampm (the model's own AM-PM, at most 5 deg) in
+       ``signoff run signoff/thrum.toml``.
+     - yes
    * - 10
      - The replica's M2 fingers sit in triode, since their drain is vg1. The replica M1 sees vg1 as
        its Vds while M1 sees vg2 - Vgs2, which follows VDD, so M1 still rises 8% from 1.62 to

@@ -14,7 +14,7 @@ proc response {gain poles {start 1} {stop 1e10}} {
         set f [expr {$start * 10 ** ($k / 50.0)}]
         set value [list $gain 0]
         foreach pole $poles {
-            set value [loopgain::cdiv $value [list 1 [expr {$f / $pole}]]]
+            set value [deck::cdiv $value [list 1 [expr {$f / $pole}]]]
         }
         lappend frequencies $f
         lappend gains $value
@@ -95,12 +95,12 @@ test loopgain-10 {the two injections give b / (a + d) of a loaded driver} -body 
     set a {1e-4 2e-5}
     set b {5e-3 0}
     set d {0 3e-5}
-    set sum [loopgain::cadd [loopgain::cadd $a $b] $d]
-    set vx [loopgain::cdiv [list [expr {-[lindex $b 0] - [lindex $d 0]}] [expr {-[lindex $b 1] - [lindex $d 1]}]] $sum]
-    set vy [loopgain::cdiv $a $sum]
-    set is [loopgain::cdiv $d $sum]
+    set sum [deck::cadd [deck::cadd $a $b] $d]
+    set vx [deck::cdiv [list [expr {-[lindex $b 0] - [lindex $d 0]}] [expr {-[lindex $b 1] - [lindex $d 1]}]] $sum]
+    set vy [deck::cdiv $a $sum]
+    set is [deck::cdiv $d $sum]
     set measured [lindex [loopgain::combine [list $vx] [list $vy] [list $is]] 0]
-    set expected [loopgain::cdiv $b [loopgain::cadd $a $d]]
+    set expected [deck::cdiv $b [deck::cadd $a $d]]
     lmap value [concat $measured $expected] {format %.6g $value}
 } -result {40 -20 40 -20}
 
@@ -198,13 +198,13 @@ test loopgain-27 {the two injections at different frequencies fail} -body {
 test loopgain-28 {a transient operating point fails, gmin stepping passes} -body {
     set good [makeFile "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\n" good.log]
     set bad [makeFile "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n" bad.log]
-    list [loopgain::check $good] [catch {loopgain::check $bad} message] $message
+    list [deck::check $good] [catch {deck::check $bad} message] $message
 } -match glob -result {{} 1 {*bad.log' line 1: Warning: source stepping failed}}
 
 test loopgain-29 {an ngspice error and a missing log fail} -body {
     set log [makeFile "Error: no such vector loop_fb_x\n" error.log]
-    list [catch {loopgain::check $log} one] $one \
-        [catch {loopgain::check [file join [temporaryDirectory] none.log]} two] $two
+    list [catch {deck::check $log} one] $one \
+        [catch {deck::check [file join [temporaryDirectory] none.log]} two] $two
 } -match glob -result {1 {*no such vector*} 1 {*cannot read*}}
 
 test loopgain-30 {the deck runs one thread, finds the operating point, then both injections per loop} -body {
@@ -218,10 +218,10 @@ test loopgain-30 {the deck runs one thread, finds the operating point, then both
 
 test loopgain-31 {the fixture's includes are made absolute, a control section fails} -body {
     set fixture [makeFile "fixture\n.include [file join [temporaryDirectory] good.log]\nrload out 0 50\n.end\n" fixture.sp]
-    set lines [loopgain::fixture $fixture]
+    set lines [deck::fixture $fixture]
     set control [makeFile "fixture\nrload out 0 50\n.control\nop\n.endc\n.end\n" control.sp]
     list [llength $lines] [string match {.include /*good.log} [lindex $lines 0]] [lindex $lines 1] \
-        [catch {loopgain::fixture $control} message] $message
+        [catch {deck::fixture $control} message] $message
 } -match glob -result {2 1 {rload out 0 50} 1 {*control section*}}
 
 cleanupTests

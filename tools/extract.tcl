@@ -50,8 +50,12 @@ proc extract::levels {data options} {
         set row [dict create \
             pin_dbm [wave::dbm $pin] \
             pout_dbm [wave::dbm $pout] \
-            phase_deg [wave::fold [expr {$out_phase - $emf_phase}]] \
-            pdc_mw [expr {1e3 * [wave::mean $times [dict get $data pdc] $t0 $t1]}]]
+            phase_deg [wave::fold [expr {$out_phase - $emf_phase}]]]
+
+        # the behavioural model draws no supply current, so its runs have no pdc column
+        if {[dict exists $data pdc]} {
+            dict set row pdc_mw [expr {1e3 * [wave::mean $times [dict get $data pdc] $t0 $t1]}]
+        }
         dict set row gain_db [expr {[dict get $row pout_dbm] - [dict get $row pin_dbm]}]
         set sum 0.0
         foreach stage $stages {
@@ -135,13 +139,18 @@ proc extract::summary {rows options} {
     }
     set shift [wave::through $ip1db $xs [lmap row $window {wave::fold [expr {[dict get $row phase_deg] - $phase}]}]]
     lappend deviations [expr {abs($shift)}]
-    set pdc [wave::through $ip1db $xs [lmap row $window {dict get $row pdc_mw}]]
-    if {$pdc <= 0} {
-        error "extract: supply power at P1dB is $pdc mW"
-    }
-    set pae [expr {100 * (10 ** ($op1db / 10.0) - 10 ** ($ip1db / 10.0)) / $pdc}]
     set result [dict create gain_ss_db $gain ip1db_dbm $ip1db op1db_dbm $op1db \
-        ampm_deg [tcl::mathfunc::max {*}$deviations] pae_pct $pae pdc_mw $pdc phase_p1db_deg $shift]
+        ampm_deg [tcl::mathfunc::max {*}$deviations]]
+    if {[dict exists $first pdc_mw]} {
+        set pdc [wave::through $ip1db $xs [lmap row $window {dict get $row pdc_mw}]]
+        if {$pdc <= 0} {
+            error "extract: supply power at P1dB is $pdc mW"
+        }
+        set pae [expr {100 * (10 ** ($op1db / 10.0) - 10 ** ($ip1db / 10.0)) / $pdc}]
+        dict set result pae_pct $pae
+        dict set result pdc_mw $pdc
+    }
+    dict set result phase_p1db_deg $shift
     foreach name [dict keys [dict filter $first key phase_*_deg]] {
         set start [dict get $first $name]
         dict set result $name [wave::through $ip1db $xs \

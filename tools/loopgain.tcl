@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval loopgain {
     variable usage "loopgain.tcl FIXTURE -loops FILE -cell NAME -header FILE -netlist FILE -dir DIR ?-start HZ? ?-stop HZ? ?-points N?"
@@ -7,20 +8,10 @@ namespace eval loopgain {
     variable floor 0.01
 }
 
-proc loopgain::slurp {path what} {
-    if {![file readable $path]} {
-        error "loopgain: cannot read $what '$path'"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # one loop a line: name, device, terminal, negative or positive
 proc loopgain::loops {path} {
     variable terminals
-    set text [slurp $path "the loop list"]
+    set text [deck::slurp $path "the loop list"]
     set loops {}
     set places {}
     set row 0
@@ -62,19 +53,6 @@ proc loopgain::loops {path} {
     return $loops
 }
 
-# netlist lines with continuations joined
-proc loopgain::lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # nodes of the probe at one break, all global so that the deck reaches them at any depth
 proc loopgain::nodes {name} {
     return [lmap suffix {v i x y s} {format loop_%s_%s $name $suffix}]
@@ -83,7 +61,7 @@ proc loopgain::nodes {name} {
 # the netlist with the cell's subckt broken at every listed place
 proc loopgain::rewrite {text cell loops} {
     variable terminals
-    set lines [lines $text]
+    set lines [deck::lines $text]
     set start -1
     set end -1
     set index 0
@@ -172,29 +150,6 @@ proc loopgain::rewrite {text cell loops} {
     return [join [list {*}[lrange $lines 0 $start] {*}$body {*}$probes {*}[lrange $lines $end end]] \n]
 }
 
-# the fixture deck's circuit, its includes made absolute
-proc loopgain::fixture {path} {
-    set text [slurp $path "the fixture"]
-    set lines {}
-    foreach line [lrange [lines $text] 1 end] {
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
-            break
-        }
-        if {[regexp -nocase {^\s*\.control} $line]} {
-            error "loopgain: the fixture '$path' has a control section of its own"
-        }
-        if {[regexp -nocase {^\s*(\.include|\.inc)\s+(\S+)\s*$} $line -> keyword file]} {
-            set file [string trim $file {"'}]
-            if {![file readable $file]} {
-                error "loopgain: the fixture '$path' includes '$file', which cannot be read"
-            }
-            set line "$keyword [file normalize $file]"
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
 proc loopgain::deck {fixture header netlist loops options} {
     set sweep [format "ac dec %d %g %g" [dict get $options -points] [dict get $options -start] [dict get $options -stop]]
     set globals {}
@@ -231,51 +186,16 @@ proc loopgain::deck {fixture header netlist loops options} {
     return [join $lines \n]
 }
 
-# a failed operating point silently becomes a transient one, which is no operating point
-proc loopgain::check {path} {
-    set text [slurp $path "the ngspice log"]
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        foreach pattern {{Transient op} {^\s*error} {aborted} {no such vector} {too small} {failed}} {
-            if {[regexp -nocase $pattern $line]
-                    && ![regexp -nocase {gmin stepping failed|gmin step failed} $line]} {
-                error "loopgain: '$path' line $row: [string trim $line]"
-            }
-        }
-    }
-}
-
-proc loopgain::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc loopgain::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0} {
-        error "loopgain: division by zero"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
-proc loopgain::cadd {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
 # Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -vx/vy under 1 V in series and
 # Ti = (1 - is)/is under 1 A into the driving net, multiplied through by is so that a gate that
 # takes no current (is = 0) gives T = Tv
 proc loopgain::combine {vx vy is} {
     set gains {}
     foreach x $vx y $vy s $is {
-        set tv [cdiv [list [expr {-[lindex $x 0]}] [expr {-[lindex $x 1]}]] $y]
-        set shunt [cmul $s [cadd $tv {1 0}]]
-        set numerator [cadd $tv [list [expr {-[lindex $shunt 0]}] [expr {-[lindex $shunt 1]}]]]
-        lappend gains [cdiv $numerator [cadd {1 0} $shunt]]
+        set tv [deck::cdiv [list [expr {-[lindex $x 0]}] [expr {-[lindex $x 1]}]] $y]
+        set shunt [deck::cmul $s [deck::cadd $tv {1 0}]]
+        set numerator [deck::cadd $tv [list [expr {-[lindex $shunt 0]}] [expr {-[lindex $shunt 1]}]]]
+        lappend gains [deck::cdiv $numerator [deck::cadd {1 0} $shunt]]
     }
     return $gains
 }
@@ -392,24 +312,6 @@ proc loopgain::margins {frequencies gains feedback} {
     return [dict create fu $fu pm $pm gm $gm gain_dc $low note $note]
 }
 
-proc loopgain::simulate {deck dir} {
-    if {[auto_execok ngspice] eq ""} {
-        error "loopgain: ngspice is not on the path"
-    }
-    if {![info exists ::env(SPICE_USERINIT_DIR)]
-            || ![file readable [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
-        error "loopgain: no .spiceinit in SPICE_USERINIT_DIR, so the kit's scale would be unset"
-    }
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $deck >& loopgain.log} message]
-    cd $here
-    if {$status} {
-        error "loopgain: ngspice failed on $deck: $message"
-    }
-    check [file join $dir loopgain.log]
-}
-
 proc loopgain::main {arguments} {
     variable usage
     variable defaults
@@ -424,7 +326,7 @@ proc loopgain::main {arguments} {
     }
     set dir [file normalize [dict get $options -dir]]
     set loops [loops [dict get $options -loops]]
-    set fixture [fixture $path]
+    set fixture [deck::fixture $path]
     set header [dict get $options -header]
     set source [dict get $options -netlist]
     foreach file [list $header $source] {
@@ -447,7 +349,7 @@ proc loopgain::main {arguments} {
     dict for {name loop} $loops {
         file delete [file join $dir $name.voltage.dat] [file join $dir $name.current.dat]
     }
-    simulate $deck $dir
+    deck::simulate $deck $dir loopgain.log
 
     set figures {}
     set pms {}

@@ -1,0 +1,47 @@
+model_pre: the predriver alone under stepped 2.4 GHz drive, loaded by the transformer and the output stage's small-signal input
+.include spice/coils.spice
+
+xmatch rfin inp inn 0 thrum_match_in
+vip inp xip 0
+vin inn xin 0
+xpre xip xin xop xon vhdr vdd 0 thrum_pre
+vop xop outp 0
+von xon outn 0
+xxfmr outp outn sp sn 0 thrum_xfmr
+nloadp sp 0 0 cg_input
+nloadn sn 0 0 cg_input
+
+* bias, with an idle output stage as the load of its gate lines
+xbias en vg1 vg2 vhdr vbdet vdd 0 thrum_bias
+xidle 0 0 vdd vdd vg1 vg2 0 thrum_out
+cbdet vbdet 0 20f
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* source as in the drive bench
+.param freq=2.4e9 start=1n dwell=25n ramp={1/freq}
+.param p1=-32 p2=-25 p3=-19 p4=-14.5 p5=-11 p6=-8 p7=-5 p8=-2
+.func emf(p) {sqrt(0.4 * pow(10, p / 10))}
+.func at(k) {start + (k - 1) * dwell}
+venv env 0 pwl(0 0 {start} 0
++ {at(1) + ramp} {emf(p1)} {at(2)} {emf(p1)} {at(2) + ramp} {emf(p2)} {at(3)} {emf(p2)}
++ {at(3) + ramp} {emf(p3)} {at(4)} {emf(p3)} {at(4) + ramp} {emf(p4)} {at(5)} {emf(p4)}
++ {at(5) + ramp} {emf(p5)} {at(6)} {emf(p5)} {at(6) + ramp} {emf(p6)} {at(7)} {emf(p6)}
++ {at(7) + ramp} {emf(p7)} {at(8)} {emf(p7)} {at(8) + ramp} {emf(p8)} {at(9)} {emf(p8)})
+bsource emf 0 v = v(env) * sin(2 * pi * freq * time)
+rsource emf rfin 50
+
+.control
+set num_threads=1
+save env inp inn outp outn vip#branch vin#branch vop#branch von#branch
+tran 4p 201n 0 8p
+let v1 = (v(inp) - v(inn)) / 2
+let i1 = (i(vip) - i(vin)) / 2
+let v2 = (v(outp) - v(outn)) / 2
+let i2 = -(i(vop) - i(von)) / 2
+linearize env v1 i1 v2 i2
+set wr_singlescale
+set wr_vecnames
+wrdata pre.dat env v1 i1 v2 i2
+.endc
+.end
