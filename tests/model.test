@@ -125,7 +125,7 @@ test model-4 {a run with another number of levels or without a port column fails
 } -cleanup {
     removeFile ports.dat
     removeFile bare.dat
-} -match glob -result {1 {model: '*ports.dat' holds 3 drive levels, not 8} 1 {wave: '*bare.dat' has no column 'i2'}}
+} -match glob -result {1 {wave: found 3 drive levels of at least * s, not 8} 1 {wave: '*bare.dat' has no column 'i2'}}
 
 test model-5 {the bench needs its files before it simulates} -body {
     list [catch {model::main {-header "" -netlist x -dir y}} one] $one \

@@ -28,21 +28,14 @@ proc extract::stages {data} {
 proc extract::levels {data options} {
     set times [dict get $data time]
     set frequency [dict get $options -frequency]
-    set window [expr {[dict get $options -cycles] / $frequency}]
-    set minimum [expr {$window + [dict get $options -settle]}]
     set expected [dict get $options -levels]
     if {![string is integer -strict $expected] || $expected < 2} {
         error "extract: -levels must be a whole number of at least 2, not '$expected'"
     }
     set stages [stages $data]
-    set steps [wave::steps $times [dict get $data env] $minimum]
-    if {[llength $steps] != $expected} {
-        error "extract: found [llength $steps] drive levels of at least [format %.3g $minimum] s, not $expected"
-    }
     set rows {}
-    foreach step $steps {
+    foreach step [wave::windows $data $options] {
         lassign $step t0 t1
-        set t0 [expr {$t1 - $window}]
         lassign [wave::fundamental $times [dict get $data emf] $frequency $t0 $t1] emf emf_phase
         lassign [wave::fundamental $times [dict get $data out] $frequency $t0 $t1] out out_phase
         set pin [expr {$emf ** 2 / (8.0 * [dict get $options -source])}]

@@ -27,15 +27,9 @@ proc model::phasors {path options} {
     set data [wave::load $path {env v1 i1 v2 i2}]
     set times [dict get $data time]
     set frequency [dict get $options -frequency]
-    set window [expr {[dict get $options -cycles] / $frequency}]
-    set steps [wave::steps $times [dict get $data env] [expr {$window + [dict get $options -settle]}]]
-    if {[llength $steps] != [dict get $options -levels]} {
-        error "model: '$path' holds [llength $steps] drive levels, not [dict get $options -levels]"
-    }
     set levels {}
-    foreach step $steps {
+    foreach step [wave::windows $data $options] {
         lassign $step t0 t1
-        set t0 [expr {$t1 - $window}]
         set level {}
         foreach name {v1 i1 v2 i2} {
             lassign [wave::fundamental $times [dict get $data $name] $frequency $t0 $t1] amplitude phase

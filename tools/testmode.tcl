@@ -9,11 +9,7 @@ namespace eval testmode {
 proc testmode::levels {data options} {
     set times [dict get $data time]
     set frequency [dict get $options -frequency]
-    set window [expr {[dict get $options -cycles] / $frequency}]
-    set steps [wave::steps $times [dict get $data env] [expr {$window + [dict get $options -settle]}]]
-    if {[llength $steps] != [dict get $options -levels]} {
-        error "testmode: found [llength $steps] drive levels, not [dict get $options -levels]"
-    }
+    set steps [wave::windows $data $options]
     set polarity [dict get $options -polarity]
     if {$polarity ni {1 -1}} {
         error "testmode: polarity is 1 or -1, not '$polarity'"
@@ -22,7 +18,6 @@ proc testmode::levels {data options} {
     set rows {}
     foreach step $steps {
         lassign $step t0 t1
-        set t0 [expr {$t1 - $window}]
         set out [lindex [wave::fundamental $times [dict get $data out] $frequency $t0 $t1] 0]
         lappend rows [dict create \
             pout_dbm [wave::dbm [expr {$out ** 2 / (2.0 * [dict get $options -load])}]] \

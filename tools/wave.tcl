@@ -177,6 +177,22 @@ proc wave::steps {times envelope {minimum 0}} {
     return $flat
 }
 
+# the measuring window at the end of each drive level: list of {t0 t1 level}, a whole number of
+# carrier cycles after the settling time
+proc wave::windows {data options} {
+    set window [expr {[dict get $options -cycles] / double([dict get $options -frequency])}]
+    set minimum [expr {$window + [dict get $options -settle]}]
+    set expected [dict get $options -levels]
+    set steps [steps [dict get $data time] [dict get $data env] $minimum]
+    if {[llength $steps] != $expected} {
+        error "wave: found [llength $steps] drive levels of at least [format %.3g $minimum] s, not $expected"
+    }
+    return [lmap step $steps {
+        lassign $step t0 t1 level
+        list [expr {$t1 - $window}] $t1 $level
+    }]
+}
+
 proc wave::dbm {watts} {
     if {$watts <= 0} {
         error "wave: power $watts W has no level in dBm"
