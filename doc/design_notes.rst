@@ -211,6 +211,17 @@ Header loop sense out of step with the replica
    0.49 to 0.91 over the corners. The sense pMOS MR4 now drains into a long nMOS diode whose Vgs sits
    near vmr, so both see one Vds, and the main predriver carries 39 to 40 times the replica.
 
+Header cap spread at one crossing (open)
+   At ss, -40 C, 1.98 V with resistors and MIM high, mismatch sample 7 gives 5.81 dBm of P1dB and
+   9.26% of PAE, because its header cap sits about 13% low. Three changes of the bias were run at
+   that crossing with 8 samples (``signoff sim ... drive --corner ss_cold --at vdd=1.98
+   --samples 8``). The local mirror pairs MH2/MH5, MR5/MR6 and MR7/MR8 at four times the area
+   gave 6.57 dBm and 10.25%, but the cap rose 3% and supply power at tt reached 49.86 mW. With
+   MR6 widened to restore the cap it gave 6.25 dBm and 9.82%. With the header replica MR1 to MR4
+   and MR5 doubled as well, and MH3 at four times the area, it gave 6.80 dBm and 10.43%, but the
+   stress at ss_cold rose from 1.91 to 1.974 V and the worst PAE fell from 11.8 to 11.2%. None was
+   taken, and the row stays open in the pending list.
+
 Standard pMOS in the bias does not fit 1.62 V
    ``pfet_01v8`` at L of 0.35 um or more needs 1.0 to 1.45 V of gate drive. Every pMOS of the bias is
    ``pfet_01v8_lvt``.
@@ -267,6 +278,23 @@ Reading falls with power
    The nMOS pair pulls DET down through its load, so DET falls below DETREF as the output power
    rises. A pMOS mirror to turn it round hurt the offset and the 2 ns settling. The test procedure
    reads DETREF - DET instead.
+
+Tester read P1dB 1.4 to 4.1 dB low
+   The first ``tester`` runs graded good parts as failing at tt and ff_cold. The reading fell
+   0.9 dB below square law at 9.6 dBm out at tt and 1.9 dB at ff_cold, so the tester's gain fell
+   1 dB well before the part's. With an attenuation of 0.6 the pair's gates swung 0.55 V at P1dB,
+   against an overdrive of about 0.1 V, and the load's drop reached 850 mV at the top level. The
+   attenuation is now about 0.3, the pair runs at 0.4 uA per square (W = 20, L = 1 um), and the
+   load resistors are 32 um long and 4 um wide. The P1dB error is 0.23 to 0.95 dB and the power
+   estimate's error from -4 to 6 dBm fell from 0.49 to 0.20 dB at worst.
+
+P1dB error follows the resistor corner
+   What is left of the tester's P1dB error comes from vbdet, which follows 1/R of ``res_high_po``
+   and gives the pair 7.0 uA at ss_hot and 10.4 uA at ff_cold. The slow corners then read P1dB up
+   to 0.89 dB high and the fast corners up to 0.95 dB low. With a constant 8.35 uA in place of
+   vbdet (hand-run copies of the ``tester`` deck) the error was 0.41 dB at most. A bias that
+   falls with the supply fits only the locked corners' pairing of slow devices with 1.62 V, so it
+   was not used. A production limit must leave room for the error, and the datasheet says so.
 
 Layout
 ------
@@ -416,6 +444,14 @@ Crossing runs stopped at the first miss
    stopped after the first such run. Each run now goes on, and the figures are read from its
    output, while the crossing rows themselves are held in CI.
 
+Share runs lost their P1dB
+   The ``model`` bench reran the model with each reactive term made linear and took that term's
+   share as the difference of the phases at each run's own P1dB. At ss_hot the run without the
+   output stage's forward charge stayed 0.92 dB short of compression at the top level, so the
+   extractor failed and the bench gave no figure at all. Each share is now read at the full
+   model's input P1dB, interpolated through the four levels around it, which also compares the
+   two runs at the same drive.
+
 Poly resistor noise
    ``resnoise`` gives a noise density of 0.9996 to 1.0000 times 4kTR for the Rf and bias sizes of
    ``res_high_po`` at tt, ss_cold and ff_hot, so the resistors make their thermal noise in this
@@ -451,6 +487,31 @@ trades the two terms: at L = 0.25 um the output stage gave -3.0 deg and the pred
 tt, at L = 0.18 um -3.8 and +3.8 deg (``drive``, schematic, before the cap was retuned), because
 less expansion puts P1dB at a lower drive, where the predriver has moved less. ss_hot stays the
 worst corner because its output-stage term is the smallest and cancels least of the predriver's.
+
+The model's terms
+~~~~~~~~~~~~~~~~~
+
+The ``model`` bench gives each reactive term of the behavioural model its share of the phase
+change at P1dB, as the change when that term alone is made linear (``signoff run
+signoff/thrum.toml``, the model fitted to the extracted core). The terms interact, so the shares
+do not add up to the total exactly, and the conductance terms, which the table leaves out, move
+the phase by less than 0.5 deg.
+
+======= ============ ============ ============ ============ ======= ===========
+Corner  predriver    predriver    output stage output stage model   transistors
+        input charge fwd. charge  input charge fwd. charge  total   total
+======= ============ ============ ============ ============ ======= ===========
+tt      +1.04        -0.58        +4.97        -4.47        +1.23   +1.24
+ss_cold +0.70        -0.65        +5.36        -3.70        +1.88   +1.71
+ss_hot  +0.88        -0.70        +4.58        -3.52        +3.69   +3.56
+ff_cold +1.13        -0.25        +5.78        -6.11        -0.54   -0.57
+ff_hot  +0.12        -1.36        +4.86        -6.62        -2.62   -2.51
+======= ============ ============ ============ ============ ======= ===========
+
+The output stage's input charge is the term that the stage table above books to the predriver,
+since a growing Cgs of M1 detunes the primary. Its forward charge is the output stage's own
+phase change. The predriver's input charge is what the inverters' width ratio leaves of the
+input term.
 
 Crossings
 ---------

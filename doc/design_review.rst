@@ -411,5 +411,8 @@ against the layout review table above.
 - ``thrum_pre`` and ``thrum_out`` are drawn, and every bench simulates their extracted netlists
   with the fingers of each device joined. For the drawn core's wiring the input balun's
   secondary halves went from 2.41 to 2.0 nH, C1 from 0.90 to 0.69 pF and Cn from 85 to 118 fF.
+- The detector's attenuation is about 0.3, not 0.6, and its pair runs at 0.4 uA per square, so
+  that it stays square law to past P1dB and the tester can grade compression. The tester's P1dB
+  still follows the resistor corner by up to 0.95 dB, through vbdet.
 - The predriver pMOS bulks sit at VDD, and a pull-up from the header node to each gate holds the
   gates about 70 mV above the drains.
