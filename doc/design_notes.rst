@@ -452,6 +452,14 @@ Share runs lost their P1dB
    model's input P1dB, interpolated through the four levels around it, which also compares the
    two runs at the same drive.
 
+Planted fault gave no figure
+   The first replica_wide drew the vg1 replica with eight fingers instead of four. At ss_hot and
+   ff_hot the output stage then compressed by only 0.83 and 0.69 dB at the top drive level, so
+   the ``model`` bench had no P1dB and gave no figure there. ``signoff`` takes a row with a missing
+   value as an error, not as a catch, although tt and ss_cold read 6.25 and 10.3 deg. The fault
+   now draws six fingers, which leaves P1dB inside the levels at every corner and gives 6.57 deg
+   at ss_cold and 9.12 deg at ss_hot.
+
 Poly resistor noise
    ``resnoise`` gives a noise density of 0.9996 to 1.0000 times 4kTR for the Rf and bias sizes of
    ``res_high_po`` at tt, ss_cold and ff_hot, so the resistors make their thermal noise in this

@@ -255,8 +255,8 @@ notes or the benches.
      - Halving the pMOS lowers AM-PM, so the model half of pmos_half cannot be caught.
      - fault unseen
      - The circuit fault that moves a model figure is a slip that raises AM-PM: the vg1 replica
-       in the bias drawn with eight fingers instead of four, so the output stage runs at about
-       half its current.
+       in the bias drawn with six fingers instead of four, so the output stage runs at about two
+       thirds of its current.
      - The fault replica_wide fails the row model_ampm (the model's own AM-PM, at most 5 deg) in
        ``signoff run signoff/thrum.toml``.
      - yes

@@ -66,7 +66,7 @@ test datasheet-10 {a table of one row fails} -body {
 
 test datasheet-11 {a missing file fails and names it} -body {
     datasheet::table [file join [temporaryDirectory] nothing tt.txt] {backoff_db acpr_dbc}
-} -returnCodes error -match glob -result {datasheet: cannot read '*nothing/tt.txt'}
+} -returnCodes error -match glob -result {deck: cannot read the table '*nothing/tt.txt'}
 
 test datasheet-12 {an acpr sweep read right} -body {
     set rows [datasheet::table [makeFile "backoff_db pout_dbm acpr_dbc\n0 8.5 -21\n6 2.5 -31.5\n" tt.txt] {backoff_db acpr_dbc}]

@@ -77,7 +77,7 @@ test tester-10 {a part with no level at or above -low fails with the reason} -bo
 
 test tester-11 {a missing readings file fails} -body {
     tester::main [list [file join [temporaryDirectory] none.txt] -calibrate {-14 0.5}]
-} -returnCodes error -match glob -result {tester: cannot read '*none.txt'}
+} -returnCodes error -match glob -result {deck: cannot read the readings '*none.txt'}
 
 test tester-12 {three levels are too few} -body {
     tester::run [makeFile "-14 45\n-10 100\n-6 200\n" short.txt] {-calibrate {-14 0.5} -gain-min 12 -p1db-min 6 -low -4}

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval datasheet {
     variable usage "datasheet.tcl RUNS -corners C1,C2,... ?-out DIR? ?-detector BENCH? ?-acpr DIR? ?-low HZ? ?-high HZ?"
@@ -8,12 +9,7 @@ namespace eval datasheet {
 
 # a header of column names, rows of numbers, then "name = value" figures: the rows as dicts
 proc datasheet::table {path required} {
-    if {![file readable $path]} {
-        error "datasheet: cannot read '$path'"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [deck::slurp $path "the table"]
     set lines [split [string trimright $text] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {![llength $names] || [lsearch -not -regexp $names {^[A-Za-z_]\w*$}] >= 0} {

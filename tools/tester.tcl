@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval tester {
     variable usage "tester.tcl FILE -calibrate {LEVEL_DBM POUT_DBM} ?-gain-min DB? ?-p1db-min DBM? ?-low DBM?"
@@ -26,12 +27,7 @@ proc tester::check {options} {
 # readings file: per line the available power in dBm and DETREF - DET in mV, sorted by level
 proc tester::readings {path} {
     variable fewest
-    if {![file readable $path]} {
-        error "tester: cannot read '$path'"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [deck::slurp $path "the readings"]
     set rows {}
     set number 0
     foreach line [split $text \n] {
