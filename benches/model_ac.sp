@@ -2,7 +2,6 @@ model_ac: small-signal y-parameters at 2.4 GHz of the predriver and the output s
 .include spice/coils.spice
 
 xbias en vg1 vg2 vhdr vbdet vdd 0 thrum_bias
-cbdet vbdet 0 20f
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
@@ -15,8 +14,11 @@ vpo1 xo1 0 dc 0 ac 0
 cpo2 on xo2 1n
 vpo2 xo2 0 dc 0 ac 0 180
 
-* output stage: sources at ground potential, drains fed from vdd
+* output stage: sources at ground potential, drains fed from vdd and loaded by the detector
 xout sp sn dp dn vg1 vg2 0 thrum_out
+xdet dp dn 0 vbdet det detref vdd 0 thrum_det
+rdet det 0 10meg
+rdetref detref 0 10meg
 vsi1 sp 0 dc 0 ac 0
 vsi2 sn 0 dc 0 ac 0 180
 lfp vdd dp 10u

@@ -15,10 +15,14 @@ vdn xdn dn 0
 xbalun dp dn rfout vdd 0 thrum_balun_out
 rload rfout 0 50
 
+* the detector's attenuators load the drains in both modes
+xdet dp dn 0 vbdet det detref vdd 0 thrum_det
+rdet det 0 10meg
+rdetref detref 0 10meg
+
 * bias, with an idle predriver as the load of its header line
 xbias en vg1 vg2 vhdr vbdet vdd 0 thrum_bias
 xidle 0 0 idlep idlen vhdr vdd 0 thrum_pre
-cbdet vbdet 0 20f
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
