@@ -457,8 +457,8 @@ Planted fault gave no figure
    ff_hot the output stage then compressed by only 0.83 and 0.69 dB at the top drive level, so
    the ``model`` bench had no P1dB and gave no figure there. ``signoff`` takes a row with a missing
    value as an error, not as a catch, although tt and ss_cold read 6.25 and 10.3 deg. The fault
-   now draws six fingers, which leaves P1dB inside the levels at every corner and gives 6.57 deg
-   at ss_cold and 9.12 deg at ss_hot.
+   now draws six fingers, which leaves P1dB inside the levels at every corner and gives 6.75 deg
+   at ss_cold and 9.29 deg at ss_hot.
 
 Poly resistor noise
    ``resnoise`` gives a noise density of 0.9996 to 1.0000 times 4kTR for the Rf and bias sizes of
@@ -475,14 +475,15 @@ the chain's phase at P1dB, and AM-PM is the largest deviation up to there. From
 ======= ======== ========= =========== ============ ======= =====
 Corner  input    predriver transformer output stage total   AM-PM
 ======= ======== ========= =========== ============ ======= =====
-tt      +1.31    +3.85     +0.75       -4.67        +1.24   1.24
-ss_cold +0.70    +4.22     +1.07       -4.28        +1.71   1.71
-ss_hot  +1.05    +4.66     -0.03       -2.12        +3.56   3.56
-ff_cold +1.42    +3.66     +2.08       -7.74        -0.57   0.57
-ff_hot  +0.52    +2.47     +0.73       -6.22        -2.51   2.51
+tt      +1.31    +3.85     +0.75       -4.61        +1.30   1.30
+ss_cold +0.70    +4.22     +1.07       -4.24        +1.75   1.75
+ss_hot  +1.05    +4.66     -0.03       -2.09        +3.60   3.60
+ff_cold +1.42    +3.66     +2.08       -7.67        -0.52   0.55
+ff_hot  +0.52    +2.46     +0.73       -6.15        -2.44   2.44
 ======= ======== ========= =========== ============ ======= =====
 
-On the schematic of release 0.2 the predriver gave +4.45 deg at ss_hot and the total was
+The detector of release 0.3 adds about 1 fF to each drain, which moved the output-stage term by
++0.03 to +0.07 deg. On the schematic of release 0.2 the predriver gave +4.45 deg at ss_hot and the total was
 3.38 deg. The drawn predriver's gate-drain wiring and the larger primary swing at the higher
 P1dB add about 0.2 deg there.
 
@@ -503,17 +504,17 @@ The ``model`` bench gives each reactive term of the behavioural model its share 
 change at P1dB, as the change when that term alone is made linear (``signoff run
 signoff/thrum.toml``, the model fitted to the extracted core). The terms interact, so the shares
 do not add up to the total exactly, and the conductance terms, which the table leaves out, move
-the phase by less than 0.5 deg.
+the phase by less than 0.3 deg. Each share is read at the full model's P1dB drive.
 
 ======= ============ ============ ============ ============ ======= ===========
 Corner  predriver    predriver    output stage output stage model   transistors
         input charge fwd. charge  input charge fwd. charge  total   total
 ======= ============ ============ ============ ============ ======= ===========
-tt      +1.04        -0.58        +4.97        -4.47        +1.23   +1.24
-ss_cold +0.70        -0.65        +5.36        -3.70        +1.88   +1.71
-ss_hot  +0.88        -0.70        +4.58        -3.52        +3.69   +3.56
-ff_cold +1.13        -0.25        +5.78        -6.11        -0.54   -0.57
-ff_hot  +0.12        -1.36        +4.86        -6.62        -2.62   -2.51
+tt      +1.08        -0.57        +4.90        -4.99        +1.34   +1.30
+ss_cold +0.69        -0.64        +5.42        -4.30        +1.93   +1.75
+ss_hot  +0.88        -0.70        +4.60        -3.24        +3.79   +3.60
+ff_cold +1.20        -0.24        +5.36        -7.46        -0.55   -0.52
+ff_hot  +0.15        -1.34        +4.45        -6.63        -2.56   -2.44
 ======= ============ ============ ============ ============ ======= ===========
 
 The output stage's input charge is the term that the stage table above books to the predriver,

@@ -21,9 +21,10 @@ The cells in brackets are drawn. Their layouts are Magic scripts in `layout/`, a
 simulates their extracted netlists. The bias, the detector, the coils and the baluns are schematic
 or lumped models.
 
-This is release 0.2: the whole driver over the corners, the crossings of the specification's
-ranges and the fixed-seed mismatch samples, with the predriver and output-stage core drawn and
-simulated from their extracted netlists. The behavioural model does not exist yet.
+This is release 0.3. It adds to the drawn and extracted core of release 0.2 a behavioural model
+of the two active stages in Verilog-A (`model/thrum_drv.va`, compiled by OpenVAF), fitted at each
+corner from block runs of the same corner, the ACPR record that only the model can make, the
+production tester procedure (`tools/tester.tcl`) and the datasheet (`doc/datasheet.rst`).
 
 ## Results
 
@@ -39,61 +40,129 @@ to the limit.
 
 | Row | Limit | Typical | Worst | Where | Margin | Bench |
 |---|---|---|---|---|---|---|
-| Small-signal gain at 2.4 GHz | at least 12 dB | 15.00 dB | 13.08 dB | ss_hot | 1.08 dB | `sp` |
+| Small-signal gain at 2.4 GHz | at least 12 dB | 14.99 dB | 13.06 dB | ss_hot | 1.06 dB | `sp` |
 | Output P1dB into 50 ohm | at least 6 dBm | 8.55 dBm | 7.87 dBm | ss_cold | 1.87 dB | `drive` |
-| AM-PM from 20 dB back-off to P1dB | at most 5 deg | 1.24 deg | 3.56 deg | ss_hot | 1.44 deg | `drive` |
-| PAE at P1dB | at least 10% | 14.2% | 11.8% | ff_hot | 1.8 points | `drive` |
+| AM-PM from 20 dB back-off to P1dB | at most 5 deg | 1.30 deg | 3.60 deg | ss_hot | 1.40 deg | `drive` |
+| PAE at P1dB | at least 10% | 14.2% | 11.9% | ff_hot | 1.9 points | `drive` |
 | Supply power at P1dB drive (tt only) | at most 50 mW | 48.5 mW | | | 1.5 mW | `drive` |
-| Test-mode estimate error, -4 to 6 dBm | at most 1.5 dB | 0.32 dB | 0.49 dB | ff_cold | 1.01 dB | `test` |
-| Test-mode error with mismatch, 16 samples | at most 1.5 dB | | 0.67 dB | ff_hot sample 13 | 0.83 dB | `test` |
-| AM-PM with mismatch, 8 samples | at most 5 deg | | 3.92 deg | ss_hot sample 6 | 1.08 deg | `drive` |
-| Model against transistors, AM-PM at P1dB | at most 1 deg | not built | | | | |
-| Whole circuit from power-up, -10 dBm in | at least 1 dBm | 4.61 dBm | 2.78 dBm | ss_hot | 1.78 dB | `chip` |
+| Test-mode estimate error, -4 to 6 dBm | at most 1.5 dB | 0.02 dB | 0.20 dB | ss_hot | 1.30 dB | `test` |
+| Test-mode error with mismatch, 16 samples | at most 1.5 dB | | 0.62 dB | ff_hot sample 13 | 0.88 dB | `test` |
+| AM-PM with mismatch, 8 samples | at most 5 deg | | 3.95 deg | ss_hot sample 6 | 1.05 deg | `drive` |
+| Model against transistors, AM-PM at P1dB | at most 1 deg | 0.04 deg | 0.19 deg | ss_hot | 0.81 deg | `model` |
+| Whole circuit from power-up, -10 dBm in | at least 1 dBm | 4.60 dBm | 2.76 dBm | ss_hot | 1.76 dB | `chip` |
 | Least mu, 0.1 to 40 GHz | at least 1 | 1.00007 | 1.00005 | ss_cold, at 40 GHz | | `sp` |
-| Output with no RF after power-up | at most -50 dBm | -133.4 dBm | -133.4 dBm | tt | 83 dB | `chip` |
+| Output with no RF after power-up | at most -50 dBm | -134.0 dBm | -134.0 dBm | tt | 84 dB | `chip` |
 | Start-up settling, supply ramp, EN and supply step | at most 2 us | 0.16 us | 0.35 us | ss_cold | 1.65 us | `startup` |
-| AM-PM at tt, stretch | at most 2 deg | 1.24 deg, met | | | 0.76 deg | `drive` |
-| ACPR, 20 tones at 6 dB back-off, stretch | at most -30 dBc | not built | | | | |
+| AM-PM at tt, stretch | at most 2 deg | 1.30 deg, met | | | 0.70 deg | `drive` |
+| ACPR, 20 tones at 6 dB back-off, stretch, model | at most -30 dBc | -39.4 dBc, met | -38.0 dBc | ss_hot | 8.0 dB | `acpr` |
 
 mu falls toward 1 at the top of the sweep at every corner, because S21 vanishes and S22
 approaches 1 there. Below 12 GHz the least mu is 1.01 or more.
+
+The model row compares the behavioural model, fitted at each corner from block runs of the
+extracted core, with a transistor run of the whole driver at the same corner. The ACPR row comes
+from the model alone. Every other row is a transistor figure.
 
 The project's own rows hold budgets of the plan, cases of its design reviews and the crossings of
 the specification's ranges.
 
 | Row | Limit | Typical | Worst | Where | Margin | Bench |
 |---|---|---|---|---|---|---|
-| Output-stage device stress at the top drive level | at most 1.98 V | 1.74 V | 1.91 V | ss_cold | 0.07 V | `drive` |
+| Output-stage device stress at the top drive level | at most 1.98 V | 1.74 V | 1.90 V | ss_cold | 0.08 V | `drive` |
 | Predriver Vds - Vdsat up to P1dB (tt, ss_hot) | at least 0 V | 0.094 V | 0.021 V | ss_hot | 0.021 V | `drive` |
-| The same with mismatch, 8 samples | at least 0 V | | 0.016 V | ss_hot sample 1 | 0.016 V | `drive` |
-| Output P1dB with mismatch, 8 samples | at least 6 dBm | | 6.24 dBm | ss_cold sample 7 | 0.24 dB | `drive` |
+| The same with mismatch, 8 samples | at least 0 V | | 0.015 V | ss_hot sample 5 | 0.015 V | `drive` |
+| Output P1dB with mismatch, 8 samples | at least 6 dBm | | 6.23 dBm | ss_cold sample 7 | 0.23 dB | `drive` |
 | PAE with mismatch, 8 samples | at least 10% | | 11.3% | ff_hot sample 7 | 1.3 points | `drive` |
 | Share of the inverters' current into the transformer | at least 0.67 | 0.78 | 0.71 | ff_hot | 0.04 | `pre` |
 | Predriver output resistance over transformer input resistance | at least 2 | 3.57 | 2.48 | ff_hot | 0.48 | `pre` |
 | Supply current with EN low | at most 20 uA | 0.54 uA | 11.8 uA | ff_hot | 8.2 uA | `startup` |
 | Header gate below VDD with EN low | at most 10 mV | 0.013 mV | 0.021 mV | ss_cold | | `startup` |
 | vg1 with EN low | at most 10 mV | 0.005 mV | 0.119 mV | ff_hot | | `startup` |
-| Output-stage current peak over final after a start | at most 1.2 | 1.01 | 1.02 | ff_cold | 0.18 | `startup` |
+| Output-stage current peak over final after a start | at most 1.2 | 1.01 | 1.09 | ff_cold | 0.11 | `startup` |
 | The same during a 100 us supply ramp, EN high | at most 1.2 | 1.00 | 1.08 | ss_cold | 0.12 | `ramp` |
 | Least phase margin of the bias loops | at least 45 deg | 66.4 deg | 63.8 deg | ff_cold | 18.8 deg | `loop` |
 | Least gain margin of the bias loops | at least 10 dB | 21.0 dB | 20.3 dB | ff_cold | 10.3 dB | `loop` |
 | Constant-gm core's loop gain | at most 0.8 | 0.59 | 0.62 | ff_hot | 0.18 | `loop` |
 | res_high_po noise over 4kTR, two sizes | 0.95 to 1.05 | 1.000 | 1.000 | | | `resnoise` |
-| Gain, slow devices at 1.98 V, fast at 1.62 V | at least 12 dB | | 13.92 dB | ff_hot, 1.62 V | 1.92 dB | `sp` |
-| P1dB, the same crossings | at least 6 dBm | | 6.92 dBm | ss_cold, 1.98 V | 0.92 dB | `drive` |
-| AM-PM, the same crossings | at most 5 deg | | 2.90 deg | ss_hot, 1.98 V | 2.10 deg | `drive` |
+| Gain, slow devices at 1.98 V, fast at 1.62 V | at least 12 dB | | 13.76 dB | ss_hot, 1.98 V | 1.76 dB | `sp` |
+| P1dB, the same crossings | at least 6 dBm | | 6.91 dBm | ss_cold, 1.98 V | 0.91 dB | `drive` |
+| AM-PM, the same crossings | at most 5 deg | | 2.93 deg | ss_hot, 1.98 V | 2.07 deg | `drive` |
 | PAE, the same crossings | at least 10% | | 10.7% | ss_cold, 1.98 V | 0.7 points | `drive` |
 | Stress, the same crossings | at most 1.98 V | | 1.89 V | ss_cold, 1.98 V | 0.09 V | `drive` |
-| Test-mode error and start-up, the same crossings | 1.5 dB, 2 us | | 0.52 dB, 0.35 us | ff_cold 1.62 V, ss_cold | | `test`, `startup` |
+| Test-mode error and start-up, the same crossings | 1.5 dB, 2 us | | 0.21 dB, 0.22 us | ss_hot 1.98 V, ss_cold 1.98 V | | `test`, `startup` |
+| Tester's gain against the RF output | at most 0.5 dB | 0.00 dB | 0.16 dB | ss_hot | 0.34 dB | `tester` |
+| Tester's P1dB against the RF output | at most 1.5 dB | 0.23 dB | 0.95 dB | ff_cold | 0.55 dB | `tester` |
+| Tester's verdict on the nominal part | pass | pass | pass | every corner | | `tester` |
+| AM-PM of the model itself | at most 5 deg | 1.34 deg | 3.79 deg | ss_hot | 1.21 deg | `model` |
+| Model against transistors at the supply crossings | at most 1 deg | | 0.46 deg | ss_cold, 1.98 V | 0.54 deg | `model` |
 
 The supply rows run every corner at both 1.62 and 1.98 V. `signoff/thrum_cross.toml` holds gain,
 mu, P1dB, AM-PM, PAE, stress, test mode and start-up with resistors and MIM high against fast
 devices and low against slow ones, at both supplies, on the same netlists. In
 `signoff run signoff/thrum_cross.toml` its worst figures at the crossings at the corners' own
-supply are 12.84 dB of gain, 7.02 dBm of P1dB, 2.13 deg of AM-PM, 10.97% of PAE and 1.94 V of
-stress. At the other supply the gain is 12.23 dB at ff, 85 C, 1.62 V with resistors high, and the
-stress is 2.04 V at ss, -40 C, 1.98 V with resistors low, which stays open in `signoff/pending`.
+supply are 12.83 dB of gain, 7.01 dBm of P1dB, 2.16 deg of AM-PM, 10.95% of PAE and 1.94 V of
+stress, and the model agrees within 0.24 deg. At the other supply the gain is 12.22 dB at ff,
+85 C, 1.62 V with resistors high, and the stress is 2.04 V at ss, -40 C, 1.98 V with resistors low, which stays open in `signoff/pending`.
 The design notes give every crossing figure.
+
+### The behavioural model
+
+`model/thrum_drv.va` describes one side of one stage as large-signal y-parameters at the carrier.
+Port 1 carries an input conductance and an input charge, and port 2 a transconductance and a
+forward charge, each an odd polynomial in the input voltage to the fifth power. The reverse and
+output admittances are linear. Four instances (two stages, two sides) take the place of
+`thrum_pre` and `thrum_out` between the same coils, with every node at ground potential, so the
+model carries the signal and not the supply.
+
+The `model` bench (`tools/model.tcl`) fits the coefficients at its own corner. It first takes
+the small-signal y12 and y22 of both cells from an AC run (`benches/model_ac.sp`). It then drives
+the predriver alone through the input match at the eight levels of `drive`, with the transformer
+loaded by the output stage's small-signal input (`benches/model_pre.sp`). Last, it drives the
+output stage alone into the output balun, from the predriver's Norton current at the same levels
+beside its output admittance (`benches/model_out.sp`). Each level's input and forward admittance,
+less the linear reverse and output parts, gives the polynomials' first-harmonic values, and a
+least-squares fit in Tcl (`tools/fit.tcl`) gives the coefficients. The bench then runs the stepped
+drive on the model and on the transistors and compares the phase change from the lowest level to
+each one's own P1dB.
+
+From `signoff run signoff/thrum.toml` and `signoff/thrum_cross.toml`, in degrees and dB:
+
+| Corner | Phase at P1dB, transistors | Model | Error | Gain error | P1dB error |
+|---|---|---|---|---|---|
+| tt | +1.30 | +1.34 | 0.04 | 0.08 | 0.21 |
+| ss_cold | +1.75 | +1.93 | 0.19 | 0.13 | 0.13 |
+| ss_hot | +3.60 | +3.79 | 0.19 | 0.16 | 0.09 |
+| ff_cold | -0.52 | -0.55 | 0.03 | 0.02 | 0.04 |
+| ff_hot | -2.44 | -2.56 | 0.12 | 0.01 | 0.30 |
+| ss, -40 C, 1.98 V | +1.84 | +2.30 | 0.46 | 0.14 | 0.32 |
+| ss, 85 C, 1.98 V | +2.93 | +3.07 | 0.14 | 0.16 | 0.10 |
+| ff, -40 C, 1.62 V | -0.52 | -0.56 | 0.04 | 0.02 | 0.06 |
+| ff, 85 C, 1.62 V | -2.15 | -2.26 | 0.12 | 0.01 | 0.30 |
+| ff, -40 C, 1.98 V, resistors and MIM high | +1.60 | +1.84 | 0.24 | 0.15 | 0.25 |
+| ff, 85 C, 1.98 V, resistors and MIM high | +2.16 | +2.26 | 0.10 | 0.17 | 0.02 |
+| ss, -40 C, 1.62 V, resistors and MIM low | -0.15 | -0.27 | 0.12 | 0.03 | 0.10 |
+| ss, 85 C, 1.62 V, resistors and MIM low | -1.50 | -1.68 | 0.17 | 0.02 | 0.34 |
+
+The bench also runs the model once more with each reactive term made linear, and prints the
+change of phase at the same drive as that term's share. The output stage's input charge (its
+Cgs swinging with drive, which moves the predriver's load) gives +4.5 to +5.4 deg over the five
+corners, and the output stage's forward charge gives -3.2 to -7.5 deg. The predriver's input
+charge, the term that the width ratio of the inverters cancels, is left at +0.1 to +1.2 deg, and
+its forward charge gives -0.2 to -1.3 deg. The conductance terms of the inputs move the phase by
+less than 0.3 deg. The design notes list the shares per corner.
+
+The `acpr` bench fits the model the same way and drives it with 20 tones 5 MHz apart, with phases
+drawn from a fixed seed (`tools/multitone.tcl`). The mean input power is the model's output P1dB
+less 6 dB and less its small-signal gain. `tools/acpr.tcl` takes one whole period of the tones,
+200 ns after 100 ns of settling, and gives the power in the adjacent 100 MHz channels against the
+main channel. ACPR is -38.0 dBc at ss_hot and -39.4 dBc at tt. `make acpr-sweep` runs 0 to 12 dB
+of back-off at the five corners. Its result is in the datasheet: ACPR is -30 dBc or less from 4 dB
+of back-off at every corner, and -26.0 dBc at ff_hot with no back-off.
+
+The planted fault replica_wide draws the vg1 replica in the bias with six fingers instead of
+four, so the output stage runs at about two thirds of its current. The model's own AM-PM (row
+model_ampm, at most 5 deg) then reads 6.75 deg at ss_cold and 9.29 deg at ss_hot, and the model
+still agrees with the transistors within 0.46 deg.
 
 ### The drawn cells
 
@@ -112,8 +181,8 @@ cell's own row at the five corners on signoff's finger-by-finger extraction. Tho
 mismatch. Against the
 schematic of release 0.2 part one, the drawn core moved the worst gain from 12.92 to 13.08 dB, P1dB
 from 7.77 to 7.87 dBm and AM-PM from 3.38 to 3.56 deg, after the retune that the design notes
-describe. The thinnest margins are P1dB with mismatch at ss_cold (0.24 dB), the predriver's
-saturation margin with mismatch at ss_hot (16 mV) and the stress at ss_cold (0.07 V). In CI
+describe. The thinnest margins are P1dB with mismatch at ss_cold (0.23 dB), the predriver's
+saturation margin with mismatch at ss_hot (15 mV) and the stress at ss_cold (0.08 V). In CI
 mismatch runs at the five corners, on `drive` and `test`; the bias benches (`startup`, `ramp`,
 `loop`) run without mismatch.
 
@@ -128,24 +197,27 @@ error. On the schematic the same three crossings held, at 6.78 dBm and 10.8% at 
 
 ### What is open
 
-`signoff/pending`, which CI prints, lists what is not met or not built: the model and ACPR
-benches, the circuit fault that must move a model figure and the tester procedure (all release
-0.3), the stress at one double crossing, and P1dB and PAE with mismatch at one crossing. The planted faults no_startup (start-up device's
-drain on the wrong net) and pmos_half (predriver pMOS at half width, in the schematic and the
-layout) are patches in `tests/cases/` that `signoff run signoff/thrum.toml` applies to a copy,
-and each must fail its row. The layout fault swapped_drains (the output stage's cascode drains
-crossed between the sides) must fail LVS in `signoff run signoff/thrum_out.toml`.
+`signoff/pending`, which CI prints, lists what is not met: the stress at one double crossing
+(2.04 V at ss, -40 C, 1.98 V with resistors and MIM low) and P1dB and PAE with mismatch at one
+crossing (ss, -40 C, 1.98 V with resistors and MIM high). Each row records its best figure and
+three attempts, and the design notes give the analysis. The planted faults no_startup (start-up
+device's drain on the wrong net), pmos_half (predriver pMOS at half width, in the schematic and
+the layout) and replica_wide (the vg1 replica at one and a half times its width) are patches in
+`tests/cases/` that `signoff run signoff/thrum.toml` applies to a copy, and each must fail its
+row. The layout
+fault swapped_drains (the output stage's cascode drains crossed between the sides) must fail LVS
+in `signoff run signoff/thrum_out.toml`.
 
 ### Run time
 
 One run of each bench at tt on the extracted core takes the CPU seconds below on this machine,
 from `signoff sim ... --corner tt --samples 0 -j 1`, less about 11 s that each such command
 spends holding the extracted netlists to the schematic, divided by the runs it made (the supply
-rows add runs at 1.62 and 1.98 V). In `signoff/thrum_pre.toml` DRC takes 24 s, LVS 10 s,
-extraction 9 s and the `stage` rows 14 s; in `signoff/thrum_out.toml` 16, 4, 4 and 6 s, and its
-planted fault 10 s. One `.ci/run` on a clean clone took 11.5 minutes of wall time on 8 cores:
-452 s for the rows of `signoff/thrum.toml`, 84 s for its planted faults, 86 s for
-`signoff/thrum_cross.toml` and about a minute for the two cell configurations.
+rows add runs at 1.62 and 1.98 V). In `signoff/thrum_pre.toml` DRC takes 22 s, LVS 10 s,
+extraction 9 s and the `stage` rows 14 s; in `signoff/thrum_out.toml` 15, 4, 4 and 6 s, and its
+planted fault 6 s. One `.ci/run` on a clean clone took 21.5 minutes of wall time on 8 cores:
+749 s for the rows of `signoff/thrum.toml`, 310 s for its planted faults, 152 s for
+`signoff/thrum_cross.toml` and about 1.5 minutes for the two cell configurations.
 
 | Bench | What runs | CPU s |
 |---|---|---|
@@ -158,6 +230,9 @@ planted fault 10 s. One `.ci/run` on a clean clone took 11.5 minutes of wall tim
 | `pre` | predriver input capacitance, output resistance, current share | 6 |
 | `loop` | loop gain of each bias loop, broken at a gate | 5 |
 | `resnoise` | noise of two res_high_po resistors | 2.5 |
+| `model` | the model's fit (AC, predriver and output-stage runs), the model's stepped drive and six share runs, and `drive` on the transistors | 109 |
+| `acpr` | the same fit, the model's stepped drive and one 20-tone run of 300 ns | 63 |
+| `tester` | test mode, 8 levels of 20 ns, and the tester procedure | 26 |
 
 ## Pins
 
@@ -196,13 +271,26 @@ The drawn cells, their extracted netlists and the layout plots in `doc/`:
     make extract
     make plots
 
+The behavioural model, ACPR against back-off at the five corners (tables in `build/acpr_sweep/`),
+and the datasheet's curves in `doc/` (runs `drive`, `sp` and `test` at four corners and the
+ACPR sweep, then `tools/datasheet.tcl` with gnuplot):
+
+    make model
+    make acpr-sweep
+    make datasheet
+
+The production test on a file of readings (see the datasheet):
+
+    tclsh tools/tester.tcl part.txt -calibrate {-14 0.86}
+
 `.ci/run` installs what it uses, netlists the schematics, draws and extracts the two cells and
 runs `make test`.
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout, tclsh with tcltest, GNU make and
-the SKY130A PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command, which judges every row of
+The project needs ngspice, OpenVAF, xschem, Magic, Netgen, KLayout, tclsh with tcltest, GNU make
+and the SKY130A PDK under `$PDK_ROOT`. `make datasheet` also needs gnuplot (Debian's
+`gnuplot-nox`), which CI does not use. It also needs `signoff`, the sign-off command, which judges every row of
 `signoff/thrum.limits.toml` and the project's own rows in `signoff/thrum.toml` and
 `signoff/thrum_cross.toml`. Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in
@@ -213,11 +301,12 @@ of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is list
 | Path | Contents |
 |---|---|
 | `xschem/` | the four leaf schematics, netlisted into `build/` |
+| `model/` | the Verilog-A model of the two active stages, compiled into `build/` by `make model` |
 | `layout/` | the Magic scripts that draw `thrum_pre` and `thrum_out` into `build/layout/` |
 | `spice/thrum_top.spice` | the IP's top level, with estimated wire loads on the bias and detector routes |
 | `spice/coils.spice` | the input match and balun, interstage transformer and output balun |
 | `benches/` | the ngspice benches that `signoff` runs, and the loop list of the loop-gain bench |
-| `tools/` | the transformer sizing script, the measurements that the benches call, the loop-gain bench, the finger merge of the extracted netlists and the layout plot script |
+| `tools/` | the transformer sizing script, the measurements that the benches call, the loop-gain, model and ACPR benches and the model's fit, the production tester, the finger merge of the extracted netlists, and the layout and datasheet plot scripts |
 | `tests/` | tcltest suites, and the planted faults as patches in `tests/cases/` |
 | `signoff/` | the sign-off configurations (`thrum.toml`, the resistor crossings in `thrum_cross.toml`, and the drawn cells alone in `thrum_pre.toml` and `thrum_out.toml`), the benches and cells that the first two share (`thrum.benches.toml`), the corners and bench that the last two share (`drawn.benches.toml`), the locked limits and the pending list |
-| `doc/` | the design review, the design notes and the layout plots (generated by `make plots`) |
+| `doc/` | the datasheet, the design review, the design notes, the layout plots (generated by `make plots`) and the datasheet's curves (generated by `make datasheet`) |
