@@ -179,7 +179,9 @@ The ``tester`` bench applies eight levels from -18 to 0 dBm, calibrates at the l
 2 dBm out, and compares the tester's gain and P1dB with the same rule on the run's RF output. The
 detector's bias follows the poly resistors' corner, so the tester reads P1dB up to 0.89 dB high
 at the slow corners and up to 0.95 dB low at the fast corners. A production limit on P1dB must
-carry that error as a guard band. The nominal part passes at every corner.
+carry that error as a guard band. The nominal part passes at every corner. With 8 mismatch samples
+at each corner (one run outside CI) the P1dB error reached 1.83 dB and the gain error 0.22 dB, and
+every sample passed.
 
 Behavioural model
 -----------------

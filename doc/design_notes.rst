@@ -444,6 +444,13 @@ Crossing runs stopped at the first miss
    stopped after the first such run. Each run now goes on, and the figures are read from its
    output, while the crossing rows themselves are held in CI.
 
+Model's output stage fitted without the detector
+   The first ``model`` bench drove the output stage into the output balun alone, while in the
+   driver the detector's attenuators load each drain with about 37 fF. Once the detector changed,
+   the transistors' phase at P1dB at tt moved to +1.30 deg and the model stayed at +1.23 deg. The
+   AC and output-stage runs now carry the detector with TEST_EN low, and the error at tt fell
+   from 0.07 to 0.04 deg.
+
 Share runs lost their P1dB
    The ``model`` bench reran the model with each reactive term made linear and took that term's
    share as the difference of the phases at each run's own P1dB. At ss_hot the run without the

@@ -197,16 +197,19 @@ error. On the schematic the same three crossings held, at 6.78 dBm and 10.8% at 
 
 ### What is open
 
-`signoff/pending`, which CI prints, lists what is not met: the stress at one double crossing
-(2.04 V at ss, -40 C, 1.98 V with resistors and MIM low) and P1dB and PAE with mismatch at one
-crossing (ss, -40 C, 1.98 V with resistors and MIM high). Each row records its best figure and
-three attempts, and the design notes give the analysis. The planted faults no_startup (start-up
+`signoff/pending`, which CI prints, lists what is not met: the stress at one double crossing (2.04
+V at ss, -40 C, 1.98 V with resistors and MIM low) and P1dB and PAE with mismatch at one crossing
+(ss, -40 C, 1.98 V with resistors and MIM high). Each of these two records its best figure and
+three attempts, and the design notes give the analysis. The third row is the tester's P1dB error
+with mismatch: in one run outside CI (`signoff sim` on a copy of `signoff/thrum.toml` with 8
+mismatch samples on `tester` at each corner) it reached 1.83 dB at ss_cold sample 4, and 3 of 40
+samples exceeded 1.5 dB. The gain error stayed within 0.22 dB and every sample passed the tester.
+Only the detector's resize has been tried against it. The planted faults no_startup (start-up
 device's drain on the wrong net), pmos_half (predriver pMOS at half width, in the schematic and
 the layout) and replica_wide (the vg1 replica at one and a half times its width) are patches in
 `tests/cases/` that `signoff run signoff/thrum.toml` applies to a copy, and each must fail its
-row. The layout
-fault swapped_drains (the output stage's cascode drains crossed between the sides) must fail LVS
-in `signoff run signoff/thrum_out.toml`.
+row. The layout fault swapped_drains (the output stage's cascode drains crossed between the sides)
+must fail LVS in `signoff run signoff/thrum_out.toml`.
 
 ### Run time
 
@@ -215,8 +218,8 @@ from `signoff sim ... --corner tt --samples 0 -j 1`, less about 11 s that each s
 spends holding the extracted netlists to the schematic, divided by the runs it made (the supply
 rows add runs at 1.62 and 1.98 V). In `signoff/thrum_pre.toml` DRC takes 22 s, LVS 10 s,
 extraction 9 s and the `stage` rows 14 s; in `signoff/thrum_out.toml` 15, 4, 4 and 6 s, and its
-planted fault 6 s. One `.ci/run` on a clean clone took 21.5 minutes of wall time on 8 cores:
-749 s for the rows of `signoff/thrum.toml`, 310 s for its planted faults, 152 s for
+planted fault 6 s. One `.ci/run` on a clean clone took 22.5 minutes of wall time on 8 cores:
+766 s for the rows of `signoff/thrum.toml`, 338 s for its planted faults, 154 s for
 `signoff/thrum_cross.toml` and about 1.5 minutes for the two cell configurations.
 
 | Bench | What runs | CPU s |
