@@ -6,7 +6,7 @@ DRAWN := thrum_pre thrum_out
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all netlist layout extract model plots test drive cgg crossings acpr-sweep datasheet clean
+.PHONY: all netlist layout extract model plots test drive cgg crossings acpr-sweep datasheet yield clean
 
 all: netlist layout extract model
 
@@ -96,3 +96,18 @@ DATASHEET_CORNERS := tt,ss_hot,ff_cold,ff_hot
 datasheet: netlist extract model acpr-sweep plots
 	-signoff sim signoff/thrum.toml drive sp test --corner $(DATASHEET_CORNERS) --samples 0 -j 4 --out build/datasheet
 	tclsh tools/datasheet.tcl build/datasheet -corners $(DATASHEET_CORNERS) -out doc -acpr build/acpr_sweep
+
+# mismatch statistics of the binding rows and the budgets, a table per corner in doc/yield.rst;
+# samples miss rows at some corners, so the verdict of the run is not read, and tools/yield.tcl
+# fails on any sample or figure that is missing
+YIELD_SAMPLES ?= 64
+YIELD_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+YIELD_JOBS ?= 8
+YIELD_NOTE ?=
+YIELD_RUN = signoff sim signoff/thrum.toml drive sp test startup --corner $(YIELD_CORNERS) \
+	--samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --out build/yield
+
+yield: netlist extract model
+	-$(YIELD_RUN)
+	tclsh tools/yield.tcl build/yield -config signoff/thrum.toml -corners $(YIELD_CORNERS) \
+		-samples $(YIELD_SAMPLES) -out doc/yield.rst -run "$(YIELD_RUN)" -note "$(YIELD_NOTE)"

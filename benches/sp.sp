@@ -1,4 +1,4 @@
-sp: two-port s-parameters of the whole driver, 0.1 to 40 GHz
+sp: two-port s-parameters of the whole driver, 0.1 to 40 GHz and across the 2.4 GHz band
 .include spice/coils.spice
 .include spice/thrum_top.spice
 
@@ -30,5 +30,17 @@ let s22i = imag(S_2_2)
 set wr_singlescale
 set wr_vecnames
 wrdata sp.dat s11r s11i s12r s12i s21r s21i s22r s22i
+
+* the 2.4 GHz band in 0.5 MHz steps
+sp lin 168 2.4G 2.4835G
+let s11r = real(S_1_1)
+let s11i = imag(S_1_1)
+let s12r = real(S_1_2)
+let s12i = imag(S_1_2)
+let s21r = real(S_2_1)
+let s21i = imag(S_2_1)
+let s22r = real(S_2_2)
+let s22i = imag(S_2_2)
+wrdata band.dat s11r s11i s12r s12i s21r s21i s22r s22i
 .endc
 .end
