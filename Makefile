@@ -17,18 +17,22 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-# each cell is drawn in a fresh folder, because Magic writes its generated devices beside it
+# Each cell is drawn in a fresh folder, because Magic writes its generated devices beside it. The
+# script also writes the cell's wire resistances, which the merge puts into the netlist.
 define draw
-build/layout/$(1)/$(1).gds: layout/$(1).tcl
+build/layout/$(1)/$(1).gds: layout/$(1).tcl tools/wires.tcl
 	@rm -rf build/layout/$(1) && mkdir -p build/layout/$(1)
 	cd build/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$(1).tcl \
 		< /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@test -s $$@ && test -s build/layout/$(1)/$(1).wires
+
+build/layout/$(1)/$(1).wires: build/layout/$(1)/$(1).gds
 	@test -s $$@
 
-build/merged/$(1).spice: build/layout/$(1)/$(1).gds build/$(1).spice tools/merge.tcl
+build/merged/$(1).spice: build/layout/$(1)/$(1).gds build/layout/$(1)/$(1).wires build/$(1).spice tools/merge.tcl tools/wires.tcl
 	signoff extract signoff/$(1).toml $(1)
 	@mkdir -p build/merged
-	tclsh tools/merge.tcl build/extracted/$(1).spice $$@
+	tclsh tools/merge.tcl build/extracted/$(1).spice build/layout/$(1)/$(1).wires $$@
 endef
 $(foreach cell,$(DRAWN),$(eval $(call draw,$(cell))))
 

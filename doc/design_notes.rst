@@ -302,16 +302,45 @@ Layout
 ``layout/thrum_pre.tcl`` and ``layout/thrum_out.tcl`` place Magic's own SKY130 devices and wire
 them. ``make layout`` draws both into ``build/layout/``, and ``make extract`` takes signoff's
 capacitance extraction of each (``signoff extract`` on the cell's own configuration) and joins the
-fingers of each device (``tools/merge.tcl``).
+fingers of each device (``tools/merge.tcl``). The extraction holds no resistance, so each layout
+script also computes the resistance of its RF wiring from the drawn widths and lengths and writes it
+to ``build/layout/CELL/CELL.wires``. ``tools/merge.tcl`` puts each figure in series between its net
+and the device terminals that the net feeds, with a comment that names the file and the
+computation. ``tools/wires.tcl`` holds the kit's sheet and cut resistances (the typical figures of
+the extract section of Magic's ``sky130A.tech``, for example met2 0.125 ohm a square and 4.5 ohm a
+via1 cut) and the helpers that both scripts use. Each figure is the series resistance that
+dissipates the wiring's power, with every load's share of the net's current. A bus with its loads
+spread evenly gives R/3 fed from one end and R/12 fed from its middle.
+
+========== ======================================= ==============
+Net        Terminals behind the resistor           Ohms
+========== ======================================= ==============
+gp, gn     gates of the inverters' pMOS and nMOS   0.331, 0.467
+outp, outn drains of the inverters' pMOS and nMOS  0.805, 0.821
+vdi        drain of the header                     0.240
+vdi        top plates of CD                        1.863
+sp, sn     sources of M1                           0.205, 0.205
+dp, dn     drains of M2                            0.212, 0.212
+========== ======================================= ==============
+
+The inverters' sources are the hub of vdi: the header feeds them from above through six trunks, and
+CD from the two ends of the P2 supply stripe. The input nets feed only the input caps' bottom
+plates, 0.02 ohm from their ports. The leads of C1 (0.04 ohm) and Cn (1.6 ohm, against 560 ohm of
+reactance) cost no measurable Q, so they are left out, as are the poly and contacts of the fingers,
+which the kit's models do not hold either (rgatemod = 0).
 
 The output stage is 160 x 74 um. Each of M1 and M2 is a 2 x 2 crossed quad of 25-finger units,
 side p lower left and upper right, with a two-finger dummy at both ends of every column. The
 sources leave outward to C2 and the drains into a centre channel to Cd, on lanes that mirror each
-other, and Cg1 and Cg2 flank the core. The predriver is 177 x 152 um. Its 20 columns of 8-finger
+other, and Cg1 and Cg2 flank the core. C2 and Cd are each two MIM units turned against each other,
+so each side carries one bottom plate. The predriver is 177 x 160 um. Its 20 columns of 8-finger
 units keep an A B B A order, each column one side in all three rows (two pMOS rows and the nMOS
-row), with the header row above. Each column collects its drains on its own met4 stripe into an
-output bus below the array. The input caps sit above, the bias resistors and CD at the sides, and
-Rg, Cn and C1 on the axis below.
+row), with the header row above. The gap between the two pMOS rows holds both gate buses, met2 and
+met3 together 3 um wide and 2 um apart, and each column's gates join on a neck that drops onto its
+own bus. The input caps feed each bus in its middle through a met4 funnel and a met3 and met4 spine
+beside the axis. Each column collects its drains on its own met4 stripe into an output bus below
+the array. The input caps sit above, the bias resistors and CD at the sides, and Rg, Cn and C1 on
+the axis below.
 
 Extracted netlist too slow
    Magic extracts every finger as a device of its own, 216 in the output stage and 656 in
@@ -377,6 +406,76 @@ Retuned for the drawn core
    predriver's swing at P1dB grew with it. Smaller C1 lowers P1dB and both of those together. At
    0.62 pF the P1dB of mismatch sample 7 at ss_cold fell to 5.90 dBm, because that sample's header
    cap sits 13% low and the predriver compresses first, so C1 is 0.69 pF.
+
+Gate buses fed from one end
+   The first predriver fed each 1 um met2 gate bus at x = 42 um from a 1.4 um met4 spine 28 um
+   long with two via3 cuts. Computed from that geometry the gate wiring was 3.1 ohm of bus and
+   3.6 ohm of feed per side, against about 30 ohm of gate reactance. With 6.8 ohm on each gate
+   and the other nets at their first computed figures in the extracted netlist,
+   ``signoff sim signoff/thrum.toml sp --corner ss_hot`` gave 11.22 dB of gain against 13.06 dB
+   without resistance (3.7 ohm on the gates alone gave 12.11 dB). Each bus is now met2 and met3
+   together, 3 um wide, fed in its middle from the input caps, which leaves 0.33 ohm on gp and
+   0.47 ohm on gn.
+
+Gate vias shorted to vdi
+   The first strapped gp bus ran up to 2.2 um below the P1 row. Its via1s onto the necks painted
+   met1 past the neck's end into the P1 devices' source stripes, and LVS found gp, gn and vdi as
+   one net. The gp bus now ends 4.05 um below P1, as the gn bus starts 4.05 um above P2.
+
+Strapped buses coupled the two gates
+   Two 3 um buses 0.5 um apart, with 1.6 um necks crossing the other side's bus, coupled gp to
+   gn with 50 fF against 23 fF before. Coupling between the antiphase gates counts twice, and the
+   gain at ss_hot (``sp``, extracted) fell by 0.27 dB on capacitance alone. The buses are now 2 um
+   apart and each neck narrows to 0.8 um under the other bus, which leaves 35 fF and costs 0.24 dB
+   against the first layout. The n-tap between the pMOS rows had come to lie under the gn bus,
+   2.6 fF on gn alone, and now runs in the middle of the gap. Buses 2 um wide would give back
+   0.04 dB at the resistor crossing below.
+
+Feed of side n crosses the gp bus
+   The feed of side n reaches its bus across the gp bus on met4 alone and through via3, which first
+   put 0.26 ohm more on gn than on gp. It now widens to 4.4 um once past the gp bus, with 60 via3
+   cuts, and gn stays 0.14 ohm above gp.
+
+Wide-metal spacing
+   Met3 and met4 wider than 3 um need 0.4 um to other metal (met3.3d and met4.5b in Magic's rules,
+   m3.3cd and m4.5ab in the KLayout deck). The feed's funnel, the gn landing and the met3 straps
+   of the output spines each first kept only 0.3 um.
+
+vdi as one resistance
+   vdi first carried one resistor, 1.86 ohm of CD's path through the P2 stripe's ends, in series
+   with the inverters' sources. It also stood in the header's DC path, and the P1dB at ss_cold
+   (``signoff sim signoff/thrum.toml drive --corner ss_cold``, extracted) fell from 7.82 to
+   7.24 dBm. The header reaches the sources through 0.24 ohm of trunks and stripes, so the sources
+   are now the hub, with the header's drain and CD's plates each behind their own resistor.
+   ``tools/merge.tcl`` moves capacitor plates for this (``p:MODEL``).
+
+Drain wiring
+   The predriver's drains first computed to 1.22 and 1.24 ohm, most of it in single via3 cuts and
+   the 60 um output spines, against 0.093 dB of gain per ohm at ss_hot. Each unit's via3 area now
+   holds six cuts, each stripe lands on its bus through six, and the spines are strapped with met3
+   wherever no gate line crosses them, which leaves 0.81 and 0.82 ohm.
+
+Bottom plates on one side
+   Both C2 units had their bottom plates on sn, and Cd's on dn, so sn carried 122.6 fF of wiring
+   against 109.7 fF on sp, and dn 73.3 fF against 68.3 fF on dp. C2's two units are now turned
+   against each other (116.2 and 116.1 fF), and Cd is two turned units of 10.08 um, which hold
+   the capacitance of one of 14.33 um within 0.04% (75.0 fF on each drain).
+
+Gain at the resistor crossing (open)
+   With the wire resistance in, the gain at ff, 85 C, 1.62 V with resistors and MIM high is
+   11.74 dB against the 12 dB of ``gain_supply`` in ``signoff/thrum_cross.toml`` (12.22 dB in the
+   first layout without resistance), from ``signoff sim signoff/thrum_cross.toml sp`` on the
+   extracted core. At ss_hot the resistance costs 0.23 dB and the strapped buses' capacitance
+   0.24 dB. The input balun's secondary halves at 1.90 nH instead of 2.0 nH give 11.94 dB there,
+   which is not enough alone, and were not taken.
+
+Mismatch samples redrawn (open)
+   ngspice draws each MIM's mismatch in netlist order, so Cd's second unit moved every later draw
+   and gave ``drive`` a new set of eight samples. At ss_cold (``signoff sim signoff/thrum.toml
+   drive --corner ss_cold --samples 8``, extracted) its weakest sample reaches 5.75 dBm of P1dB
+   against the 6 dBm of ``op1db_mismatch`` (5.89 dBm with no wire resistance at all). The earlier
+   set's weakest gave 6.23 dBm, and 6.27 dBm with the redrawn predriver alone. The P1dB spread
+   with mismatch at ss_cold is wider than the margin that one set of eight showed.
 
 Benches and measurements
 ------------------------

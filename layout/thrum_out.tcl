@@ -193,23 +193,30 @@ along m2 [expr {$swap - 0.2}] $join_end $lane_low
 # capacitor plates
 # A lane lands on a MIM's top plate with met4 alone and on its bottom plate with met3 alone:
 # Magic wants 1.34 um between a MIM and any met3 not its own plate, and met4 must stay clear of
-# the bottom-plate contact strip. Cd sits so that any of the four drain lanes reaches either plate.
+# the bottom-plate contact strip. Each Cd unit sits over two of the four drain lanes, one of each
+# side, and the centre channel's lanes land on the top plates.
 set c2_x [expr {$column(m1) + $source_outer - 7.675}]
 set c2_y [expr {$c2_top - 8.6}]
-set cd_x -0.73
-set cd_y [expr {$cd_bottom + 7.165}]
+set cd_size 10.08
+set cd_x 8.2
+set cd_y [expr {$cd_bottom + $cd_size / 2.0}]
 set plate(c2,-1,top) [list [expr {-$c2_x - 7.675}] [expr {-$c2_x + 9.135}]]
 set plate(c2,1,top) [list [expr {$c2_x - 9.135}] [expr {$c2_x + 7.675}]]
-set plate(cd,-1,top) [list [expr {$cd_x - 6.24}] [expr {$cd_x + 7.7}]]
-set plate(cd,1,top) $plate(cd,-1,top)
-array set plate_of {sp top sn bottom dp top dn bottom}
+set plate(cd,-1,top) [list [expr {-$cd_x - $cd_size / 2.0 + 0.925}] [expr {-$cd_x + $cd_size / 2.0 + 0.535}]]
+set plate(cd,1,top) [list [expr {$cd_x - $cd_size / 2.0 - 0.535}] [expr {$cd_x + $cd_size / 2.0 - 0.925}]]
+# The two units of C2 and of Cd are turned against each other, so each side carries one bottom
+# plate.
+array set plate_of {
+    c2,-1,sp top c2,-1,sn bottom c2,1,sp bottom c2,1,sn top
+    cd,-1,dp top cd,-1,dn bottom cd,1,dp bottom cd,1,dn top
+}
 
 proc land {x1 x2 y_from edge direction net cap side} {
     global plate plate_of
     set y_stack [expr {$edge - $direction * 1.4}]
     stack $x1 $y_from $x2 $y_stack
     rect m4 $x1 $y_stack $x2 [expr {$edge - $direction * 0.6}]
-    if {$plate_of($net) eq "top"} {
+    if {$plate_of($cap,$side,$net) eq "top"} {
         lassign $plate($cap,$side,top) left right
         rect m4 [expr {max(min($x1, $x2), $left)}] [expr {$edge - $direction * 0.6}] \
             [expr {min(max($x1, $x2), $right)}] [expr {$edge + $direction * 0.6}]
@@ -275,31 +282,45 @@ mim -$c2_x $c2_y 17.2 h
 mim $c2_x $c2_y 17.2
 
 # bridges between the plates
+# Each bridge leaves one unit's top plate on met4 and reaches the other's bottom plate on met3,
+# changing layer in the middle: sp above, sn below.
 set plate_edge [expr {$c2_x - 9.135}]
 set cap_edge [expr {$c2_x - 9.33}]
 set bottom_edge [expr {$c2_x - 9.53}]
 set inner [expr {$cap_edge - 1.4}]
-rect m4 [expr {-$plate_edge - 0.2}] [expr {$c2_y + 2.0}] [expr {$plate_edge + 0.2}] [expr {$c2_y + 5.2}]
+rect m4 [expr {-$plate_edge - 0.2}] [expr {$c2_y + 2.0}] $inner [expr {$c2_y + 5.2}]
+rect m3 -$inner [expr {$c2_y + 2.0}] [expr {$bottom_edge + 0.2}] [expr {$c2_y + 5.2}]
 stack -$inner [expr {$c2_y + 2.0}] $inner [expr {$c2_y + 5.2}]
-rect m3 [expr {-$bottom_edge - 0.2}] [expr {$c2_y - 5.2}] [expr {$bottom_edge + 0.2}] [expr {$c2_y - 2.0}]
+rect m3 [expr {-$bottom_edge - 0.2}] [expr {$c2_y - 5.2}] $inner [expr {$c2_y - 2.0}]
+rect m4 -$inner [expr {$c2_y - 5.2}] [expr {$plate_edge + 0.2}] [expr {$c2_y - 2.0}]
 stack -$inner [expr {$c2_y - 5.2}] $inner [expr {$c2_y - 2.0}]
 
 # source ports
 set c2_bottom [expr {$c2_y - 8.6}]
 port_label sp m4 [expr {-$c2_x - 2.5}] $ring_bottom [expr {-$c2_x + 2.5}] [expr {$c2_bottom + 0.6}] 1
 stack [expr {-$c2_x - 2.5}] $ring_bottom [expr {-$c2_x + 2.5}] [expr {$c2_bottom - 1.4}]
-port_label sn m4 [expr {$c2_x - 2.5}] $ring_bottom [expr {$c2_x + 2.5}] [expr {$c2_bottom - 0.5}] 2
-stack [expr {$c2_x - 2.5}] $ring_bottom [expr {$c2_x + 2.5}] [expr {$c2_bottom - 0.7}]
-rect m3 [expr {$c2_x - 2.5}] [expr {$c2_bottom - 0.7}] [expr {$c2_x + 2.5}] $c2_bottom
+port_label sn m4 [expr {$c2_x - 2.5}] $ring_bottom [expr {$c2_x + 2.5}] [expr {$c2_bottom + 0.6}] 2
+stack [expr {$c2_x - 2.5}] $ring_bottom [expr {$c2_x + 2.5}] [expr {$c2_bottom - 1.4}]
 
 # Cd above the drains
-mim $cd_x $cd_y 14.33 h
-set cd_top [expr {$cd_bottom + 14.33}]
-port_label dp m4 -6.0 [expr {$cd_top - 0.6}] -1.0 $ring_top 3
-stack -6.0 [expr {$cd_top + 1.4}] -1.0 $ring_top
-port_label dn m4 1.0 [expr {$cd_top + 0.5}] 6.0 $ring_top 4
-stack 1.0 [expr {$cd_top + 0.7}] 6.0 $ring_top
-rect m3 1.0 $cd_top 6.0 [expr {$cd_top + 0.7}]
+# Two units of 10.08 um hold the capacitance of one of 14.33 um. Their bridges mirror those of C2,
+# dp above and dn below.
+mim -$cd_x $cd_y $cd_size h
+mim $cd_x $cd_y $cd_size
+set cd_top [expr {$cd_bottom + $cd_size}]
+set cd_plate_edge [expr {$cd_x - $cd_size / 2.0 - 0.535}]
+set cd_bottom_edge [expr {$cd_x - $cd_size / 2.0 - 0.93}]
+set cd_inner [expr {$cd_x - $cd_size / 2.0 - 0.73 - 1.4}]
+rect m4 [expr {-$cd_plate_edge - 0.2}] [expr {$cd_y + 0.4}] $cd_inner [expr {$cd_y + 3.6}]
+rect m3 -$cd_inner [expr {$cd_y + 0.4}] [expr {$cd_bottom_edge + 0.2}] [expr {$cd_y + 3.6}]
+stack -$cd_inner [expr {$cd_y + 0.4}] $cd_inner [expr {$cd_y + 3.6}]
+rect m3 [expr {-$cd_bottom_edge - 0.2}] [expr {$cd_y - 3.6}] $cd_inner [expr {$cd_y - 0.4}]
+rect m4 -$cd_inner [expr {$cd_y - 3.6}] [expr {$cd_plate_edge + 0.2}] [expr {$cd_y - 0.4}]
+stack -$cd_inner [expr {$cd_y - 3.6}] $cd_inner [expr {$cd_y - 0.4}]
+port_label dp m4 [expr {-$cd_x - 2.5}] [expr {$cd_top - 0.6}] [expr {-$cd_x + 2.5}] $ring_top 3
+stack [expr {-$cd_x - 2.5}] [expr {$cd_top + 1.4}] [expr {-$cd_x + 2.5}] $ring_top
+port_label dn m4 [expr {$cd_x - 2.5}] [expr {$cd_top - 0.6}] [expr {$cd_x + 2.5}] $ring_top 4
+stack [expr {$cd_x - 2.5}] [expr {$cd_top + 1.4}] [expr {$cd_x + 2.5}] $ring_top
 
 # taps along the M1 columns
 # The ring is over 15 um from the middle of the array (LU.2), so a contacted p-tap strip runs
@@ -410,6 +431,73 @@ foreach side {-1 1} {
     rect via2 [expr {$edge - $side * 2.7}] $a0 [expr {$edge - $side * 2.2}] $a1
 }
 port_label vss m1 [expr {$x0 + 0.7}] -5.0 [expr {$x0 + 1.4}] 5.0 7
+
+# wire resistance
+# Each figure is the series resistance that dissipates the wiring's power, with the side's current
+# split evenly between its two units. One unit of each side lands on the plate under its own port
+# and the other reaches it across the bridge between the two MIMs.
+source [file join [file dirname [info script]] .. tools wires.tcl]
+
+proc fmt {ohms} { format %.3f $ohms }
+
+proc source_wires {net} {
+    global half_unit lane_width source_outer c2_top c2_bottom ring_bottom plate_edge inner bottom_edge
+
+    # 13 source stripes through via1, the met2 halves through via2, the met3 and met4 column
+    set column [expr {[wires::via via1 1.95 0.26] / 13 + [wires::via via2 2.05 12.06] + \
+        [wires::strip {metal3 metal4} 3.2 [expr {2 * $half_unit}]] / 3}]
+
+    # the lower unit lands on the top plate under its port, the upper one on the far unit's bottom plate
+    set bottom [expr {-7.1 - $half_unit}]
+    set near [expr {$column + [wires::strip {metal3 metal4} 3.2 [expr {$bottom - ($c2_top + 1.4)}]] + \
+        [wires::strip metal4 3.2 1.4] + [wires::strip metal4 17.2 17.2]}]
+    set foot [expr {7.1 - $half_unit}]
+    set far [expr {$column + [wires::strip {metal3 metal4} $lane_width [expr {$source_outer - $lane_width / 2 - 1.8}]] + \
+        [wires::strip {metal3 metal4} $lane_width [expr {$foot + $lane_width / 2 - ($c2_top + 1.4)}]] + \
+        [wires::strip metal3 $lane_width 1.4]}]
+    set bridge [expr {[wires::strip metal3 17.2 [expr {$net eq "sp" ? 5.0 : 12.2}]] + \
+        [wires::strip metal3 3.2 [expr {$bottom_edge + 0.2 - $inner}]] + [wires::strip {metal3 metal4} 3.2 [expr {2 * $inner}]] + \
+        [wires::strip metal4 3.2 [expr {$plate_edge + 0.2 - $inner}]] + [wires::strip metal4 17.2 [expr {$net eq "sp" ? 12.2 : 5.0}]]}]
+    set port [expr {[wires::strip {metal3 metal4} 5.0 [expr {$c2_bottom - 1.4 - $ring_bottom}]] + [wires::strip metal4 5.0 1.4]}]
+
+    set total [expr {$port + 0.25 * ($near + $far + $bridge)}]
+    set how "power-equivalent: each unit's column [fmt $column] (via1 of 13 stripes, via2, met3 and met4 3.2 um\
+        fed from one end, R/3); near unit's lane and plate [fmt [expr {$near - $column}]]; far unit's lanes\
+        [fmt [expr {$far - $column}]] and plates and bridge [fmt $bridge]; port [fmt $port]; half the current in each unit"
+    return [list $net {sd:sky130_fd_pr__nfet_01v8} $total $how]
+}
+
+proc drain_wires {net} {
+    global half_unit lane_width lane_inner lane_outer gap_edge cd_bottom cd_top cd_y cd_size ring_top column \
+        cd_plate_edge cd_bottom_edge cd_inner
+
+    set column_ohms [expr {[wires::via via1 1.95 0.26] / 13 + [wires::via via2 2.05 11.8] + \
+        [wires::strip {metal3 metal4} 3.2 [expr {2 * $half_unit}]] / 3}]
+
+    # the lower unit's lanes cross the cascode joins to the top plate under the port; the upper unit
+    # lands on the other Cd unit's bottom plate and crosses the bridge
+    set lane [expr {($lane_inner + $lane_outer) / 2.0}]
+    set near [expr {$column_ohms + [wires::strip {metal3 metal4} $lane_width [expr {$column(m2) - 1.8 - $lane}]] + \
+        [wires::strip metal4 $lane_width [expr {2 * $gap_edge + $lane_width}]] + \
+        [wires::strip {metal3 metal4} $lane_width [expr {($cd_bottom - 1.4) - $gap_edge}]] + \
+        [wires::strip metal4 $lane_width 1.4] + [wires::strip metal4 $cd_size $cd_size]}]
+    set top [expr {7.1 + $half_unit}]
+    set band [expr {$net eq "dp" ? 2.0 : -2.0}]
+    set far [expr {$column_ohms + [wires::strip {metal3 metal4} 3.2 [expr {($cd_bottom - 1.4) - $top}]] + \
+        [wires::strip metal3 3.2 1.4] + [wires::strip metal3 $cd_size [expr {$cd_y + $band - $cd_bottom}]] + \
+        [wires::strip metal3 3.2 [expr {$cd_bottom_edge + 0.2 - $cd_inner}]] + [wires::strip {metal3 metal4} 3.2 [expr {2 * $cd_inner}]] + \
+        [wires::strip metal4 3.2 [expr {$cd_plate_edge + 0.2 - $cd_inner}]] + \
+        [wires::strip metal4 $cd_size [expr {$cd_top - $cd_y - $band}]]}]
+    set port [expr {[wires::strip {metal3 metal4} 5.0 [expr {$ring_top - $cd_top - 1.4}]] + [wires::strip metal4 5.0 1.4]}]
+
+    set total [expr {$port + 0.25 * ($near + $far)}]
+    set how "power-equivalent: near unit [fmt $near] (via1 of 13 stripes, via2, met3 and met4 column fed from one\
+        end, R/3, lanes across the cascode joins, Cd's top plate); far unit [fmt $far] (the same column, the\
+        other Cd unit's bottom plate and the bridge); port [fmt $port]; half the current in each unit"
+    return [list $net {sd:sky130_fd_pr__nfet_01v8} $total $how]
+}
+
+wires::write thrum_out.wires [list [source_wires sp] [source_wires sn] [drain_wires dp] [drain_wires dn]]
 
 writeall force
 gds write thrum_out

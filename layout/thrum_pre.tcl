@@ -104,8 +104,12 @@ set pitch 6.0
 set header_pitch 4.8
 set yH 0.0
 set yP1 -6.5
-set yP2 -15.5
-set yN -22.0
+# The gap between the two pmos rows holds both gate buses, each met2 and met3 together. They lie
+# 2 um apart, because their coupling counts twice against the differential gate.
+set busWidth 3.0
+set busGap 2.0
+set yP2 [expr {$yP1 - 8.1 - 2 * $busWidth - $busGap}]
+set yN [expr {$yP2 - 6.5}]
 set xOut 12.0
 set xGate 42.0
 set xRing 88.0
@@ -162,9 +166,10 @@ foreach s {-1 1} {
 }
 rect nwell -63.6 [expr {$yP2 - 3.3}] 63.6 [expr {$yH + 4.4}]
 
-# The tap between the pmos rows keeps P2 within 15 um of an n-tap (LU.3); it stays on li, between
-# the two gate buses.
-tap n -62.9 [expr {$yP2 + 4.225}] 62.9 [expr {$yP2 + 4.775}] 0
+# The tap between the pmos rows keeps P2 within 15 um of an n-tap (LU.3); it stays on li, in the
+# middle between the two gate buses.
+set tapMiddle [expr {$yP2 + 4.05 + $busWidth + $busGap / 2.0}]
+tap n -62.9 [expr {$tapMiddle - 0.275}] 62.9 [expr {$tapMiddle + 0.275}] 0
 
 # vhdr to the left edge
 rect metal2 [expr {-$xRing - 0.1}] [expr {$yH - 3.75}] -46.0 [expr {$yH - 2.85}]
@@ -191,20 +196,31 @@ foreach s {-1 1} {
 }
 
 # pmos gates
-set gateBusP [list [expr {$yP1 - 4.15}] [expr {$yP1 - 3.15}]]
-set gateBusN [list [expr {$yP2 + 3.15}] [expr {$yP2 + 4.15}]]
+# Each column's neck joins its two pmos gate straps and drops onto its own side's bus. It narrows
+# to 0.8 um under the other side's bus.
+set gateBusN [list [expr {$yP2 + 4.05}] [expr {$yP2 + 4.05 + $busWidth}]]
+set gateBusP [list [expr {$yP1 - 4.05 - $busWidth}] [expr {$yP1 - 4.05}]]
+set neckWidth 1.6
+set neckCrossing 0.8
 for {set i 0} {$i < 20} {incr i} {
     set x [column_x $i]
     rect metal1 [expr {$x - 2.4}] [expr {$yP1 - 3.05}] [expr {$x + 2.4}] [expr {$yP1 - 2.705}]
     rect metal1 [expr {$x - 2.4}] [expr {$yP2 + 2.705}] [expr {$x + 2.4}] [expr {$yP2 + 3.05}]
     set neck [expr {$x + 0.76 * ([link_x $i] - $x)}]
-    rect metal1 [expr {$neck - 0.4}] [expr {$yP2 + 2.705}] [expr {$neck + 0.4}] [expr {$yP1 - 2.705}]
-    lassign [expr {[column_side $i] eq "p" ? $gateBusP : $gateBusN}] y1 y2
-    rect via1 [expr {$neck - 0.3}] [expr {$y1 + 0.1}] [expr {$neck + 0.3}] [expr {$y2 - 0.1}]
+    set own [expr {[column_side $i] eq "p" ? $gateBusP : $gateBusN}]
+    set other [expr {[column_side $i] eq "p" ? $gateBusN : $gateBusP}]
+    lassign $other o1 o2
+    rect metal1 [expr {$neck - $neckCrossing / 2}] [expr {$yP2 + 2.705}] [expr {$neck + $neckCrossing / 2}] [expr {$yP1 - 2.705}]
+    rect metal1 [expr {$neck - $neckWidth / 2}] [expr {$yP2 + 2.705}] [expr {$neck + $neckWidth / 2}] [expr {$o1 - 0.3}]
+    rect metal1 [expr {$neck - $neckWidth / 2}] [expr {$o2 + 0.3}] [expr {$neck + $neckWidth / 2}] [expr {$yP1 - 2.705}]
+    lassign $own y1 y2
+    rect via1 [expr {$neck - $neckWidth / 2 + 0.2}] [expr {$y1 + 0.15}] [expr {$neck + $neckWidth / 2 - 0.2}] [expr {$y2 - 0.15}]
 }
 foreach bus [list $gateBusP $gateBusN] {
     lassign $bus y1 y2
     rect metal2 -59.7 $y1 59.7 $y2
+    rect metal3 -59.7 $y1 59.7 $y2
+    rect via2 -59.5 [expr {$y1 + 0.1}] 59.5 [expr {$y2 - 0.1}]
 }
 
 # nmos row
@@ -222,13 +238,37 @@ for {set i 0} {$i < 20} {incr i} {
     rect metal1 $far [expr {$yN + 2.66}] $near [expr {$yN + 3.05}]
     rect metal1 $far [expr {$yN - 3.05}] $near [expr {$yN - 2.66}]
     rect metal1 [expr {$x + $outer * 2.315}] [expr {$yN - 3.05}] $far [expr {$yN + 3.05}]
+    rect metal1 [expr {[link_x $i] - 0.3}] [expr {$yN + 2.66}] $near [expr {$yN + 3.05}]
+}
+
+# nmos gate links
+# Neighbouring columns of one side face each other with their links, so each such pair shares one
+# met3 link 2 um wide. It lands below the buses on the joined pmos necks, so no link crosses a bus.
+set links {}
+for {set i 0} {$i < 20} {incr i} {
     set link [link_x $i]
-    stack 1 3 [expr {$link - 0.2}] [expr {$yN + 3.1}] [expr {$link + 0.2}] [expr {$yN + 3.5}]
-    rect metal1 [expr {$link - 0.3}] [expr {$yN + 2.66}] $near [expr {$yN + 3.05}]
-    rect metal1 [expr {$link - 0.3}] [expr {$yN + 2.66}] [expr {$link + 0.3}] [expr {$yN + 3.6}]
-    rect metal3 [expr {$link - 0.25}] [expr {$yN + 3.0}] [expr {$link + 0.25}] [lindex $gateBusP 1]
-    lassign [expr {[column_side $i] eq "p" ? $gateBusP : $gateBusN}] y1 y2
-    rect via2 [expr {$link - 0.2}] [expr {$y1 + 0.1}] [expr {$link + 0.2}] [expr {$y2 - 0.1}]
+    if {[llength $links] && [column_side $i] eq [lindex $links end 0] && abs($link - [lindex $links end end]) < 1.5} {
+        lset links end [concat [lindex $links end] $link]
+    } else {
+        lappend links [list [column_side $i] $link]
+    }
+}
+set linkGroups {}
+foreach group $links {
+    set group [lassign $group side]
+    set lo [expr {[tcl::mathfunc::min {*}$group] - 0.5}]
+    set hi [expr {[tcl::mathfunc::max {*}$group] + 0.5}]
+    # the end columns' links keep 0.4 um from the dummies' ties
+    if {[llength $group] == 1} {
+        set lo [expr {$lo + ($lo < 0 ? 0.2 : 0)}]
+        set hi [expr {$hi - ($hi > 0 ? 0.2 : 0)}]
+    }
+    lappend linkGroups [list $side $lo $hi [llength $group]]
+    rect metal1 $lo [expr {$yN + 2.66}] $hi [expr {$yN + 3.85}]
+    stack 1 3 [expr {$lo + 0.1}] [expr {$yN + 3.05}] [expr {$hi - 0.1}] [expr {$yN + 3.75}]
+    rect metal3 $lo [expr {$yN + 3.0}] $hi [expr {$yP2 + 3.75}]
+    rect metal1 $lo [expr {$yP2 + 2.705}] $hi [expr {$yP2 + 3.85}]
+    stack 1 3 [expr {$lo + 0.1}] [expr {$yP2 + 2.95}] [expr {$hi - 0.1}] [expr {$yP2 + 3.65}]
 }
 foreach s {-1 1} {
     place $nmos_dummy [expr {$s * 61.1}] $yN
@@ -255,14 +295,34 @@ foreach s {-1 1} {
 }
 
 # vdi trunks between a p and an n column
-foreach x {-30.0 -18.0 -6.0 6.0 18.0 30.0} {
-    rect metal3 [expr {$x - 0.7}] [expr {$yP2 + 0.3}] [expr {$x + 0.7}] [expr {$yH - 0.2}]
+# A trunk crosses the gate buses on met4 alone, and stops below the gate feed's funnel.
+set vdiTrunks {-30.0 -18.0 -6.0 6.0 18.0 30.0}
+set trunkLow [list [expr {$yP2 + 0.3}] [expr {[lindex $gateBusN 0] - 0.3}]]
+set trunkHigh [list [expr {[lindex $gateBusP 1] + 0.3}] [expr {$yH - 0.2}]]
+foreach x $vdiTrunks {
+    foreach range [list $trunkLow $trunkHigh] {
+        lassign $range y1 y2
+        rect metal3 [expr {$x - 0.7}] $y1 [expr {$x + 0.7}] $y2
+    }
+    rect metal4 [expr {$x - 0.7}] [expr {$yP2 + 0.3}] [expr {$x + 0.7}] [expr {$yP1 + 1.8}]
+    rect via3 [expr {$x - 0.6}] [expr {$yP2 + 2.0}] [expr {$x + 0.6}] [expr {[lindex $trunkLow 1] - 0.1}]
+    rect via3 [expr {$x - 0.6}] [expr {$yP1 - 0.3}] [expr {$x + 0.6}] [expr {$yP1 + 1.7}]
     foreach {yc half} [list [expr {$yH - 1.35}] 0.9 [expr {$yP1 - 1.1}] 0.6 [expr {$yP2 + 1.1}] 0.6] {
         rect via2 [expr {$x - 0.6}] [expr {$yc - $half}] [expr {$x + 0.6}] [expr {$yc + $half}]
     }
 }
 
 # output stripes and buses
+set outputSegments {}
+
+# each row's via3 area grows 0.6 um toward the unit's middle, for six cuts
+proc via3_range {range} {
+    lassign $range r1 r2
+    if {$r1 > 0} {
+        return [list [expr {$r1 - 0.6}] $r2]
+    }
+    return [list $r1 [expr {$r2 + 0.6}]]
+}
 # Each stretch of a bus is as tall as the current it carries to the spine: 1.5 mA peak per column
 # and 0.4 um of met3 per mA, the met2 figure scaled by thickness.
 set busOutP [list [expr {$yN - 10.6}] [expr {$yN - 7.0}]]
@@ -276,12 +336,16 @@ for {set i 0} {$i < 20} {incr i} {
     }
     rect metal4 [expr {$x - 0.4}] $end [expr {$x + 0.4}] [expr {$yP1 + [lindex $drainUp 1]}]
     foreach {yc range} [list $yP1 $drainUp $yP2 $drainDown $yN $drainDown] {
+        lassign [via3_range $range] p1 p2
         lassign $range r1 r2
-        rect metal3 [expr {$x - 0.5}] [expr {$yc + $r1}] [expr {$x + 0.5}] [expr {$yc + $r2}]
+        rect metal3 [expr {$x - 0.5}] [expr {$yc + $p1}] [expr {$x + 0.5}] [expr {$yc + $p2}]
+        rect metal4 [expr {$x - 0.5}] [expr {$yc + $p1}] [expr {$x + 0.5}] [expr {$yc + $p2}]
         rect via2 [expr {$x - 0.4}] [expr {$yc + $r1 + 0.1}] [expr {$x + 0.4}] [expr {$yc + $r2 - 0.1}]
-        rect via3 [expr {$x - 0.3}] [expr {$yc + $r1 + 0.1}] [expr {$x + 0.3}] [expr {$yc + $r2 - 0.1}]
+        rect via3 [expr {$x - 0.4}] [expr {$yc + $p1 + 0.1}] [expr {$x + 0.4}] [expr {$yc + $p2 - 0.1}]
     }
-    rect via3 [expr {$x - 0.3}] [expr {$end + 0.2}] [expr {$x + 0.3}] [expr {$end + 1.0}]
+    rect metal3 [expr {$x - 0.9}] $end [expr {$x + 0.9}] [expr {$end + 1.2}]
+    rect metal4 [expr {$x - 0.8}] $end [expr {$x + 0.8}] [expr {$end + 1.2}]
+    rect via3 [expr {$x - 0.7}] [expr {$end + 0.2}] [expr {$x + 0.7}] [expr {$end + 1.0}]
 }
 foreach {side bus} [list p $busOutP n $busOutN] {
     set tap [expr {$side eq "p" ? -$xOut : $xOut}]
@@ -298,6 +362,7 @@ foreach {side bus} [list p $busOutP n $busOutN] {
             if {($a >= $tap && $x >= $b) || ($b <= $tap && $x <= $a)} { incr beyond }
         }
         set height [expr {max(1.2, min($y2 - $y1, 0.4 * 1.5 * $beyond))}]
+        dict lappend outputSegments $side [list $a $b $height]
         if {$side eq "p"} {
             rect metal3 [expr {$a - 0.5}] [expr {$y2 - $height}] [expr {$b + 0.5}] $y2
         } else {
@@ -317,8 +382,15 @@ set yRingBottom [expr {$yC1b - 9.7}]
 set cnSizeMax 7.5
 
 # output spines
+# Below the n bus each spine is strapped with met3 wherever no gate line crosses it.
+set spineStraps [list [expr {[lindex $busOutN 0] - 0.4}] [expr {$yRG + 1.0}] [expr {$yRG - 1.0}] [expr {$yCNN + 1.0}] \
+    [expr {$yCNN - 1.0}] [expr {$yCNP + 1.0}] [expr {$yCNP - 1.0}] [expr {$yRingBottom + 2.0}]]
 foreach {side bus} [list p $busOutP n $busOutN] {
     lassign $bus y1 y2
+    foreach {top bottom} $spineStraps {
+        side_rect $side metal3 [expr {$xOut - 2.7}] $bottom [expr {$xOut + 2.7}] $top
+        side_rect $side via3 [expr {$xOut - 2.6}] [expr {$bottom + 0.1}] [expr {$xOut + 2.6}] [expr {$top - 0.1}]
+    }
     side_rect $side metal4 [expr {$xOut - 3.0}] [expr {$yRingBottom - 0.1}] [expr {$xOut + 3.0}] $y2
     if {$side eq "p"} { set y1 [expr {$y2 - 3.6}] } else { set y2 [expr {$y1 + 3.6}] }
     side_rect $side via3 [expr {$xOut - 2.8}] [expr {$y1 + 0.2}] [expr {$xOut + 2.8}] [expr {$y2 - 0.2}]
@@ -326,18 +398,56 @@ foreach {side bus} [list p $busOutP n $busOutN] {
 }
 
 # gate spines
+# The spines take Rf, Cn and Rg up to the buses. Side p crosses the gn bus on met4, as the feed of
+# side n crosses the gp bus.
 set hopLow [expr {[lindex $busOutN 0] - 1.0}]
 set hopHigh [expr {[lindex $busOutP 1] + 1.0}]
+set gpLow [lindex $gateBusP 0]
+set gpHigh [lindex $gateBusP 1]
+set gnLow [lindex $gateBusN 0]
+set gnHigh [lindex $gateBusN 1]
 foreach side {p n} {
     side_rect $side metal3 [expr {$xGate - 0.6}] [expr {$yCNP - 1.2}] [expr {$xGate + 0.6}] [expr {$hopLow + 0.65}]
     side_rect $side metal4 [expr {$xGate - 0.6}] [expr {$hopLow - 0.1}] [expr {$xGate + 0.6}] [expr {$hopHigh + 0.1}]
-    side_rect $side metal3 [expr {$xGate - 0.6}] [expr {$hopHigh - 0.65}] [expr {$xGate + 0.6}] [expr {$yP1 - 2.2}]
-    foreach y [list [expr {$hopLow + 0.25}] [expr {$hopHigh - 0.25}] [expr {$yP1 - 2.7}]] {
+    foreach y [list [expr {$hopLow + 0.25}] [expr {$hopHigh - 0.25}]] {
         side_rect $side via3 [expr {$xGate - 0.4}] [expr {$y - 0.2}] [expr {$xGate + 0.4}] [expr {$y + 0.2}]
     }
-    side_rect $side metal4 [expr {$xGate - 0.7}] [expr {$yP1 - 3.2}] [expr {$xGate + 0.7}] 18.4
-    lassign [expr {$side eq "p" ? $gateBusP : $gateBusN}] y1 y2
-    side_rect $side via2 [expr {$xGate - 0.4}] [expr {$y1 + 0.1}] [expr {$xGate + 0.4}] [expr {$y2 - 0.1}]
+    if {$side eq "n"} {
+        side_rect $side metal3 [expr {$xGate - 0.6}] [expr {$hopHigh - 0.65}] [expr {$xGate + 0.6}] $gnHigh
+        continue
+    }
+    side_rect $side metal3 [expr {$xGate - 0.6}] [expr {$hopHigh - 0.65}] [expr {$xGate + 0.6}] [expr {$gnLow - 0.3}]
+    side_rect $side via3 [expr {$xGate - 0.4}] [expr {$gnLow - 1.1}] [expr {$xGate + 0.4}] [expr {$gnLow - 0.4}]
+    side_rect $side metal4 [expr {$xGate - 0.6}] [expr {$gnLow - 1.2}] [expr {$xGate + 0.6}] $gpHigh
+    side_rect $side via3 [expr {$xGate - 0.4}] [expr {$gpLow + 0.2}] [expr {$xGate + 0.4}] [expr {$gpHigh - 0.2}]
+}
+
+# gate feeds
+# The input caps feed each bus in its middle. A met3 and met4 spine beside the axis rises through
+# the P1 row, and above it a met4 funnel reaches the inner lower cap's top plate, below that cap's
+# bottom-plate strip.
+set feedInner 0.3
+set feedOuter 2.2
+set funnelLow [expr {$yP1 + [lindex $drainUp 1] + 0.4}]
+set funnelHigh 6.6
+set funnelOuter 12.0
+set riserInner 6.0
+set riserHigh 8.5
+# Past the gp bus the feed of side n widens across the axis onto the gn bus, 0.4 um short of the
+# centre columns' drain stripes.
+set landingHalf 2.2
+foreach side {p n} {
+    set busLow [expr {$side eq "p" ? $gpLow : $gnLow}]
+    set metalLow [expr {$side eq "p" ? $gpLow : $gpHigh + 0.3}]
+    side_rect $side metal3 $feedInner $metalLow $feedOuter $yH
+    side_rect $side metal4 $feedInner $busLow $feedOuter $funnelLow
+    side_rect $side via3 [expr {$feedInner + 0.1}] [expr {$metalLow + 0.1}] [expr {$feedOuter - 0.1}] [expr {$yH - 0.1}]
+    if {$side eq "n"} {
+        rect metal4 [expr {-$landingHalf}] $gnLow $landingHalf [expr {$gpLow - 0.4}]
+        rect via3 [expr {0.1 - $landingHalf}] [expr {$gnLow + 0.2}] [expr {$landingHalf - 0.1}] [expr {$gnHigh - 0.2}]
+    }
+    side_rect $side metal4 $feedInner $funnelLow $funnelOuter $funnelHigh
+    side_rect $side metal4 $riserInner $funnelHigh $funnelOuter $riserHigh
 }
 
 # input coupling caps
@@ -384,14 +494,15 @@ foreach side {p n} {
     side_rect $side via1 [expr {$inner - 0.13}] [expr {$yBank + 10.15}] [expr {$inner + 0.13}] [expr {$yBank + 11.6}]
     side_rect $side metal2 59.7 [expr {$yP1 + [lindex $supplyDown 0]}] [expr {$inner + 0.4}] [expr {$yP1 + [lindex $supplyDown 1]}]
     side_rect $side metal2 [expr {$inner - 0.4}] [expr {$yP1 + [lindex $supplyDown 0]}] [expr {$inner + 0.4}] [expr {$yBank + 11.8}]
-    lassign [expr {$side eq "p" ? $gateBusP : $gateBusN}] y1 y2
+    set y2 [lindex [expr {$side eq "p" ? $gateBusP : $gateBusN}] 1]
+    set y1 [expr {$y2 - 1.0}]
     side_rect $side metal2 59.7 $y1 [expr {$outer + 0.4}] $y2
     side_rect $side metal2 [expr {$outer - 0.4}] $y1 [expr {$outer + 0.4}] [expr {$yBank + 11.8}]
     side_rect $side via1 [expr {$outer - 0.13}] [expr {$yBank + 10.15}] [expr {$outer + 0.13}] [expr {$yBank + 11.6}]
 }
 
 # supply decoupling
-set yCD -45.5
+set yCD [expr {$yP2 - 30.0}]
 set xCD 73.0
 foreach side {p n} {
     set s [expr {$side eq "p" ? -1 : 1}]
@@ -492,6 +603,233 @@ label_port outn 4 metal4 12.0 [expr {$yRingBottom - 0.1}] 16.0 [expr {$yRingBott
 label_port vhdr 5 metal2 [expr {-$xRing - 0.1}] [expr {$yH - 3.75}] [expr {-$xRing + 0.5}] [expr {$yH - 2.85}]
 label_port vdd 6 metal1 -2.0 [expr {$yH + 3.5}] 2.0 [expr {$yH + 5.6}]
 label_port vss 7 metal1 -2.0 [expr {$yRingTop - 0.35}] 2.0 [expr {$yRingTop + 0.35}]
+
+# wire resistance
+# Each figure is the series resistance that dissipates the wiring's power, with every load's share
+# of its net's current. Gate shares follow gate area, and drain shares give the nmos row the same
+# transconductance as both pmos rows together.
+source [file join [file dirname [info script]] .. tools wires.tcl]
+
+set gateShare [dict create P1 [expr {0.35 / 0.85}] P2 [expr {0.35 / 0.85}] N [expr {0.15 / 0.85}]]
+set drainShare {P1 0.25 P2 0.25 N 0.5}
+
+proc side_columns {side} {
+    set columns {}
+    for {set i 0} {$i < 20} {incr i} {
+        if {[column_side $i] eq $side} { lappend columns $i }
+    }
+    return $columns
+}
+
+proc fmt {ohms} { format %.3f $ohms }
+
+proc gate_wires {side} {
+    global gateShare funnelLow funnelHigh funnelOuter riserInner riserHigh feedInner feedOuter landingHalf \
+        gpLow gpHigh gnLow gnHigh busWidth neckWidth neckCrossing yP1 yP2 yN linkGroups
+    set sign [expr {$side eq "p" ? -1 : 1}]
+    lassign [expr {$side eq "p" ? [list $gpLow $gpHigh $gnLow $gnHigh] : [list $gnLow $gnHigh $gpLow $gpHigh]}] \
+        own1 own2 other1 other2
+    set busMiddle [expr {($own1 + $own2) / 2.0}]
+    set spineWidth [expr {$feedOuter - $feedInner}]
+
+    # feed from the input caps
+    set riserWidth [expr {$funnelOuter - $riserInner}]
+    set feed [expr {[wires::strip metal4 $riserWidth [expr {$riserHigh - $funnelHigh}]] + \
+        [wires::strip metal4 [expr {$funnelHigh - $funnelLow}] \
+            [expr {($riserInner + $funnelOuter - $feedInner - $feedOuter) / 2.0}]]}]
+    if {$side eq "p"} {
+        set feed [expr {$feed + [wires::strip {metal3 metal4} $spineWidth [expr {$funnelLow - $busMiddle}]]}]
+    } else {
+        set crossing [expr {$gpHigh + 0.3}]
+        set landing [expr {$gpLow - 0.4}]
+        set feed [expr {$feed + [wires::strip {metal3 metal4} $spineWidth [expr {$funnelLow - $crossing}]] + \
+            [wires::strip metal4 $spineWidth [expr {$crossing - $landing}]] + \
+            [wires::strip metal4 [expr {2 * $landingHalf}] [expr {$landing - $busMiddle}]] + \
+            [wires::via via3 [expr {2 * $landingHalf - 0.2}] [expr {$busWidth - 0.4}]]}]
+    }
+
+    # bus, one neck a column
+    set necks {}
+    foreach i [side_columns $side] {
+        set x [column_x $i]
+        lappend necks [list [expr {$x + 0.76 * ([link_x $i] - $x)}] 0.1]
+    }
+    set perUm [wires::strip {metal2 metal3} $busWidth 1.0]
+    set bus [wires::taps [list wires::uniform $perUm] [expr {$sign * ($feedInner + $feedOuter) / 2.0}] $necks]
+
+    # necks: via1 onto the bus, met1 up to P1 and down to P2, narrow under the other bus
+    set columnOhms [wires::via via1 [expr {$neckWidth - 0.4}] [expr {$busWidth - 0.3}]]
+    set up [expr {$yP1 - 2.875}]
+    set down [expr {$yP2 + 2.875}]
+    set upShare [dict get $gateShare P1]
+    set downShare [expr {[dict get $gateShare P2] + [dict get $gateShare N]}]
+    set narrow [expr {$other2 - $other1 + 0.6}]
+    if {$side eq "p"} {
+        set upOhms [wires::strip metal1 $neckWidth [expr {$up - $busMiddle}]]
+        set downOhms [expr {[wires::strip metal1 $neckCrossing $narrow] + \
+            [wires::strip metal1 $neckWidth [expr {$busMiddle - $down - $narrow}]]}]
+    } else {
+        set upOhms [expr {[wires::strip metal1 $neckCrossing $narrow] + \
+            [wires::strip metal1 $neckWidth [expr {$up - $busMiddle - $narrow}]]}]
+        set downOhms [wires::strip metal1 $neckWidth [expr {$busMiddle - $down}]]
+    }
+    set columnOhms [expr {$columnOhms + $upOhms * $upShare ** 2 + $downOhms * $downShare ** 2}]
+    set necks [expr {$columnOhms / 10.0}]
+
+    # nmos links, most shared by a pair of columns
+    set nmos 0.0
+    foreach group $linkGroups {
+        lassign $group groupSide lo hi count
+        if {$groupSide ne $side} { continue }
+        set stack [expr {[wires::via via1 [expr {$hi - $lo - 0.2}] 0.7] + [wires::via via2 [expr {$hi - $lo - 0.2}] 0.7]}]
+        set link [wires::strip metal3 [expr {$hi - $lo}] [expr {($yP2 + 3.3) - ($yN + 3.4)}]]
+        set share [expr {$count * [dict get $gateShare N] / 10.0}]
+        set nmos [expr {$nmos + (2 * $stack + $link) * $share ** 2}]
+    }
+
+    set total [expr {$feed + $bus + $necks + $nmos}]
+    set how "power-equivalent: feed [fmt $feed] (met4 funnel from the inner lower input cap, met3 and met4 spine\
+        [format %.1f $spineWidth] um at x=[format %.2f [expr {$sign * ($feedInner + $feedOuter) / 2.0}]]);\
+        bus [fmt $bus] (met2 and met3 [format %.1f $busWidth] um, fed there, 10 necks);\
+        necks [fmt $necks] (via1, met1 to the P1 and P2 straps);\
+        nmos links [fmt $nmos]; gate shares P1 P2 N [format %.2f $upShare] [format %.2f [dict get $gateShare P2]]\
+        [format %.2f [dict get $gateShare N]] by gate area"
+    return [list g$side {g:sky130_fd_pr__pfet_01v8_lvt g:sky130_fd_pr__nfet_01v8_lvt} $total $how]
+}
+
+proc output_bus_ohms {side x1 x2} {
+    global outputSegments
+    foreach segment [dict get $outputSegments $side] {
+        lassign $segment a b height
+        if {abs(min($x1, $x2) - $a) < 1e-6 && abs(max($x1, $x2) - $b) < 1e-6} {
+            return [wires::strip metal3 $height [expr {$b - $a}]]
+        }
+    }
+    error "no output bus stretch from $x1 to $x2"
+}
+
+proc drain_wires {side} {
+    global drainShare yP1 yP2 yN drainUp drainDown busOutP busOutN xOut yRingBottom spineStraps
+    set sign [expr {$side eq "p" ? -1 : 1}]
+
+    # each unit's drain stripes, met2 pad, via2 and via3
+    set units 0.0
+    foreach {row yc range pitch} [list P1 $yP1 $drainUp 0.64 P2 $yP2 $drainDown 0.64 N $yN $drainDown 0.48] {
+        lassign $range r1 r2
+        set height [expr {$r2 - $r1}]
+        set stripes [expr {[wires::via via1 0.26 [expr {$height - 0.3}]] / 4.0}]
+        set pad [wires::taps [list wires::uniform [wires::strip metal2 $height 1.0]] 0.0 \
+            [list [list [expr {-3 * $pitch}] 0.25] [list [expr {-$pitch}] 0.25] [list $pitch 0.25] [list [expr {3 * $pitch}] 0.25]]]
+        lassign [via3_range $range] p1 p2
+        set stack [expr {[wires::via via2 0.8 [expr {$height - 0.2}]] + [wires::via via3 0.8 [expr {$p2 - $p1 - 0.2}]]}]
+        set drain($row) [expr {$yc + ($r1 + $r2) / 2.0}]
+        set units [expr {$units + 10 * ($stripes + $pad + $stack) * ([dict get $drainShare $row] / 10.0) ** 2}]
+    }
+
+    # each column's met4 stripe down to its bus
+    lassign [expr {$side eq "p" ? $busOutP : $busOutN}] y1 y2
+    set end [expr {$side eq "p" ? $y2 - 1.2 : $y1}]
+    set column [expr {[wires::strip metal4 0.8 [expr {$drain(P1) - $drain(P2)}]] * ([dict get $drainShare P1] / 10.0) ** 2 + \
+        [wires::strip metal4 0.8 [expr {$drain(P2) - $drain(N)}]] * (([dict get $drainShare P1] + [dict get $drainShare P2]) / 10.0) ** 2 + \
+        ([wires::strip metal4 0.8 [expr {$drain(N) - $end - 0.6}]] + [wires::via via3 1.4 0.8]) * 0.01}]
+    set columns [expr {10 * $column}]
+
+    # tapered met3 bus to the spine, then the met4 spine to the port
+    set loads {}
+    foreach i [side_columns $side] { lappend loads [list [column_x $i] 0.1] }
+    set bus [wires::taps [list output_bus_ohms $side] [expr {$sign * $xOut}] $loads]
+    set middle [expr {$side eq "p" ? $y2 - 1.8 : $y1 + 1.8}]
+    set strapped 0.0
+    set spine [wires::via via3 5.6 3.2]
+    foreach {top bottom} $spineStraps {
+        set spine [expr {$spine + [wires::strip {metal3 metal4} 6.0 [expr {$top - $bottom}]]}]
+        set strapped [expr {$strapped + $top - $bottom}]
+    }
+    set spine [expr {$spine + [wires::strip metal4 6.0 [expr {$middle - $yRingBottom - $strapped}]]}]
+
+    set total [expr {$units + $columns + $bus + $spine}]
+    set how "power-equivalent: units [fmt $units] (finger via1, met2 pad, via2 and via3 of each unit's drains);\
+        columns [fmt $columns] (met4 stripes 0.8 um and their via3 onto the bus);\
+        bus [fmt $bus] (met3 as tall as its current, fed at x=[format %.1f [expr {$sign * $xOut}]]);\
+        spine [fmt $spine] (met4 6 um down to the port, [format %.0f $strapped] um of it strapped with met3); drain shares P1 P2 N [dict get $drainShare P1]\
+        [dict get $drainShare P2] [dict get $drainShare N]"
+    return [list out$side {sd:sky130_fd_pr__pfet_01v8_lvt sd:sky130_fd_pr__nfet_01v8_lvt} $total $how]
+}
+
+# Each load of a distributed supply stripe draws from the trunk nearest to it.
+proc nearest_trunks {perUm places share} {
+    global vdiTrunks
+    set ohms 0.0
+    foreach trunk $vdiTrunks {
+        set loads {}
+        foreach x $places {
+            set nearest [lindex [lsort -real -index 1 [lmap t $vdiTrunks {list $t [expr {abs($x - $t)}]}]] 0 0]
+            if {$nearest == $trunk} { lappend loads [list $x $share] }
+        }
+        set ohms [expr {$ohms + [wires::taps [list wires::uniform $perUm] $trunk $loads]}]
+    }
+    return $ohms
+}
+
+# The inverters' sources are the hub of vdi. The header feeds them from above through the trunks,
+# and CD from the ends of the P2 stripe.
+proc vdi_wires {} {
+    global yH yP1 yP2 yCD supplyUp supplyDown vdiTrunks gnLow gpHigh header_pitch
+    set columns {}
+    for {set i 0} {$i < 20} {incr i} { lappend columns [column_x $i] }
+    set trunkShare [expr {1.0 / [llength $vdiTrunks]}]
+    lassign $supplyUp up1 up2
+    lassign $supplyDown down1 down2
+    set low [expr {$gnLow - 0.3}]
+    set high [expr {$gpHigh + 0.3}]
+    set p2Trunk [expr {[wires::via via2 1.2 1.2] + \
+        [wires::strip {metal3 metal4} 1.4 [expr {$low - ($yP2 + 1.1)}]] + [wires::via via3 1.2 [expr {$low - 0.1 - ($yP2 + 2.0)}]] + \
+        [wires::strip metal4 1.4 [expr {$high - $low}]] + \
+        [wires::via via3 1.2 2.0] + [wires::strip {metal3 metal4} 1.4 [expr {($yP1 - 1.1) - $high}]] + [wires::via via2 1.2 1.2]}]
+
+    # header: drain stripes, its met2 strip to the nearest trunk, trunks down to P1 and on to P2,
+    # then the P1 and P2 stripes from the nearest trunk and the pmos source stripes
+    set headers {}
+    for {set i 0} {$i < 20} {incr i} { lappend headers [expr {($i - 9.5) * $header_pitch}] }
+    set header [expr {[wires::via via1 0.26 2.0] / 4 / 20 + \
+        [nearest_trunks [wires::strip metal2 2.3 1.0] $headers [expr {1 / 20.0}]]}]
+    set trunks [expr {[llength $vdiTrunks] * (([wires::via via2 1.2 1.8] + \
+        [wires::strip metal3 1.4 [expr {($yH - 1.35) - ($yP1 + 1.7)}]] + \
+        [wires::strip {metal3 metal4} 1.4 [expr {($yP1 + 1.7) - ($yP1 - 1.1)}]]) * $trunkShare ** 2 + \
+        $p2Trunk * ($trunkShare / 2) ** 2)}]
+    set stripes [expr {[nearest_trunks [wires::strip metal2 [expr {$down2 - $down1}] 1.0] $columns [expr {1 / 40.0}]] + \
+        [nearest_trunks [wires::strip metal2 [expr {$up2 - $up1}] 1.0] $columns [expr {1 / 40.0}]] + \
+        [wires::via via1 0.26 [expr {$up2 - $up1 - 0.3}]] / 5 / 40}]
+    set fromHeader [expr {$header + $trunks + $stripes}]
+    set headerRow [list vdi {sd:sky130_fd_pr__pfet_01v8} $fromHeader \
+        "power-equivalent, from the header's drains to the inverters' pmos sources: header drains and\
+        met2 strip to the nearest trunk [fmt $header]; six trunks, met3 and met4, met4 alone across the gate\
+        buses [fmt $trunks]; P1 and P2 stripes, met2 1.6 um from the nearest trunk, and source stripes\
+        [fmt $stripes]; half of the current in each row"]
+
+    # CD: two met4 leads onto the P2 stripe, which carries P2's sources and the trunks that feed P1
+    set lead [expr {[wires::strip metal4 2.0 [expr {$yP2 + ($up1 + $up2) / 2.0 - $yCD}]] + \
+        [wires::via via2 1.6 [expr {$up2 - $up1 - 0.2}]] + [wires::via via3 1.6 [expr {$up2 - $up1 - 0.2}]]}]
+    set leads [expr {2 * $lead * 0.25}]
+    set perUm [list wires::uniform [wires::strip metal2 [expr {$up2 - $up1}] 1.0]]
+    set p2 0.0
+    foreach sign {-1 1} {
+        set loads {}
+        foreach x $columns { if {$x * $sign > 0} { lappend loads [list $x [expr {1 / 40.0}]] } }
+        foreach x $vdiTrunks { if {$x * $sign > 0} { lappend loads [list $x [expr {$trunkShare / 2}]] } }
+        set p2 [expr {$p2 + [wires::taps $perUm [expr {$sign * 61.2}] $loads]}]
+    }
+    set up [expr {[llength $vdiTrunks] * $p2Trunk * ($trunkShare / 2) ** 2}]
+    set p1 [nearest_trunks [wires::strip metal2 [expr {$down2 - $down1}] 1.0] $columns [expr {1 / 40.0}]]
+    set fromCD [expr {$leads + $p2 + $up + $p1}]
+    set cdRow [list vdi {p:sky130_fd_pr__cap_mim_m3_1} $fromCD \
+        "power-equivalent, from CD to the inverters' pmos sources: two met4 leads 2 um [fmt $leads]; P2\
+        stripe, met2 1.6 um from both ends [fmt $p2]; trunks up to P1 [fmt $up]; P1 stripe from the nearest\
+        trunk [fmt $p1]; half of the current in each row"]
+    return [list $headerRow $cdRow]
+}
+
+wires::write thrum_pre.wires [list [gate_wires p] [gate_wires n] [drain_wires p] [drain_wires n] {*}[vdi_wires]]
 
 catch {cellname delete (UNNAMED)}
 select top cell
