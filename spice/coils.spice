@@ -23,7 +23,7 @@ kn lpri lsecn {kx}
 
 * 170 ohm differential from 50 ohm with 0.48 pF across dp-dn, of which the
 * drain MIM in thrum_out is 0.42 pF
-.subckt thrum_balun_out dp dn rfout vdd vss l1=5.50n l2=1.617n q=10 f0=2.4g k=0.8 kh=0.5
+.subckt thrum_balun_out dp dn rfout vdd vss l1=5.28n l2=1.552n q=10 f0=2.4g k=0.8 kh=0.5
 .param w0='2*3.14159265*f0'
 .param lhalf='l1/(2*(1+kh))'
 .param kx='k*sqrt((1+kh)/2)'
@@ -42,15 +42,17 @@ xcsec rfout vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 mf=3 m=3
 .ends
 
 * 50 ohm single-ended to the predriver's gate side, the gates' capacitance and their drawn wiring absorbed
-.subckt thrum_match_in rfin inp inn vss
+* centred on 2.44 GHz at tt, so that the MIM corners keep the whole 2.400 to 2.4835 GHz band
+.subckt thrum_match_in rfin inp inn vss l1=1.345n l2=1.52n q=10 f0=2.4g k=0.8
+.param w0='2*3.14159265*f0'
 xcp rfin vss sky130_fd_pr__cap_mim_m3_1 W=9.05 L=9.05 MF=1
-lpri rfin pri1 1.77n
-rpri pri1 vss 2.669
-lsa inp sa1 2.0n
-rsa sa1 vss 3.634
-lsb vss sb1 2.0n
-rsb sb1 inn 3.634
-kps lpri lsa 0.8
-kpn lpri lsb 0.8
-kss lsa lsb 0.8
+lpri rfin pri1 {l1}
+rpri pri1 vss {w0*l1/q}
+lsa inp sa1 {l2}
+rsa sa1 vss {w0*l2/q}
+lsb vss sb1 {l2}
+rsb sb1 inn {w0*l2/q}
+kps lpri lsa {k}
+kpn lpri lsb {k}
+kss lsa lsb {k}
 .ends
