@@ -79,6 +79,20 @@ M2 stress with more gain
    2.16 V with the cap from the resistor reference alone. vg2 was raised from VDD - 0.15 V to about
    VDD - 0.01 V, which lifts M2's source at the drain peak, and the stress is 1.91 V at ss_cold.
 
+Tanks below the band
+   The gain row is at 2.4 GHz, but a 2.4 GHz radio uses 2.400 to 2.4835 GHz. With the MIM high
+   every network peaked near 2.30 GHz, and with the wire resistance in, the least gain over the
+   band at ff, 85 C, 1.62 V with resistors and MIM high was 10.85 dB (``signoff sim
+   signoff/thrum_cross.toml sp --at vdd=1.62``, extracted core). The input network was the
+   furthest off, and its balun secondary kept the series loss of an earlier 2.41 nH winding, a Q
+   of 8.3 at 2.0 nH. The input match is now 1.345 nH and its secondary halves 1.52 nH, each coil
+   at Q = 10, and the output balun's windings are 4% smaller. tt peaks at 2.43 GHz, the MIM-high
+   corners at 2.33 GHz and the MIM-low corners at 2.55 GHz, and the least gain over the band at
+   that crossing is 12.73 dB. Moving the interstage transformer's windings 9% and the output
+   balun's 11% down as well took PAE at ff_hot to 9.0% and P1dB at tt to 7.3 dBm in a run on the
+   earlier layout and bias, so the transformer stays where it was. The input network now sits
+   on its resonance at the slow corners, which raised AM-PM at ss_hot from 3.74 to 4.16 deg.
+
 Predriver
 ---------
 
@@ -258,6 +272,27 @@ Cap from the constant-gm core follows 1/R squared
    raises the gain by about 1.5 dB at a fixed current, so a share of 1/R^2 holds the gain over the
    resistor spread better than a fixed current does. A third of the cap comes from the resistor
    reference, which rises less at ff_hot.
+
+Bias currents spread with mismatch
+   Over 64 samples of release 0.3 (``signoff sim signoff/thrum.toml drive --samples 64``) the
+   predriver's and the output stage's currents at P1dB spread 6.1 and 4.7% sigma at tt and 8.3
+   and 8.4% at ss_cold, and the stress at ss_cold passed 1.98 V in 7 samples. The header's cap
+   passed through a replica inverter, a sense pMOS, two mirrors and a pull-down pair, each a few
+   um2, and the vg1 replica was 20 um at L = 0.18 um. The header loop now senses the replica's
+   current across a resistor in series with a larger header replica (MR1 to MR3 at 1/24 of the
+   predriver), compares that drop with a reference drop on a matched resistor (RS and RT, built
+   from copies of the reference currents) in one long-channel amplifier (MK1 to MK5), and drives
+   vhdr directly (MK6 against MK7, compensated by RZ and CC). The constant-gm core and the
+   reference loop are four to eight times larger, and the vg1 replica is twelve fingers. Over 32
+   samples at ss_hot the two currents spread 1.38 and 1.22% sigma (``drive``, earlier layout).
+
+Header opened before vg1 under RF
+   With -2 dBm at RFIN before EN rose, the header opened and the predriver drove about 100 ns
+   before vg1 left 0 V. The secondary, unloaded, swung the sources below ground, and M1's Vds
+   peaked at 2.016 V at ff_hot. A hold now keeps vhdr at VDD until a copy of M1 at vg1 (MQ4)
+   sinks more than a copy of the reference current (MQ3). The inverter MQ5 and MQ6 then turns
+   the pull-up MQ7 off. The ``enable`` bench raises and lowers EN and cycles TEST_EN with that
+   drive present.
 
 Detector
 --------
@@ -461,15 +496,16 @@ Bottom plates on one side
    against each other (116.2 and 116.1 fF), and Cd is two turned units of 10.08 um, which hold
    the capacitance of one of 14.33 um within 0.04% (75.0 fF on each drain).
 
-Gain at the resistor crossing (open)
-   With the wire resistance in, the gain at ff, 85 C, 1.62 V with resistors and MIM high is
+Gain at the resistor crossing
+   With the wire resistance in, the gain at ff, 85 C, 1.62 V with resistors and MIM high was
    11.74 dB against the 12 dB of ``gain_supply`` in ``signoff/thrum_cross.toml`` (12.22 dB in the
    first layout without resistance), from ``signoff sim signoff/thrum_cross.toml sp`` on the
-   extracted core. At ss_hot the resistance costs 0.23 dB and the strapped buses' capacitance
-   0.24 dB. The input balun's secondary halves at 1.90 nH instead of 2.0 nH give 11.94 dB there,
-   which is not enough alone, and were not taken.
+   extracted core. At ss_hot the resistance cost 0.23 dB and the strapped buses' capacitance
+   0.24 dB. The input balun's secondary halves at 1.90 nH instead of 2.0 nH gave 11.94 dB there,
+   which was not enough alone. The input match and the output balun were then centred on the
+   band (see "Tanks below the band" under Output stage), and the crossing gives 13.35 dB.
 
-Mismatch samples redrawn (open)
+Mismatch samples redrawn
    ngspice draws each MIM's mismatch in netlist order, so Cd's second unit moved every later draw
    and gave ``drive`` a new set of eight samples. At ss_cold (``signoff sim signoff/thrum.toml
    drive --corner ss_cold --samples 8``, extracted) its weakest sample reaches 5.75 dBm of P1dB

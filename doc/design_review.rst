@@ -386,6 +386,153 @@ scripts, the extracted netlists and the layout plots. The figures come from
      - The fault swapped_drains in ``signoff/thrum_out.toml``.
      - yes
 
+Fourth review
+-------------
+
+The fourth review took release 0.3 beyond the fixed-seed samples and the capacitance-only
+extraction, as a user of the IP would meet it in silicon. Cases 1 to 6 were found by running it.
+Cases 7 to 14 come from a reader who had no part in the rebuilt bias and had only the
+specification, the plan and the bias, predriver, output-stage and top-level netlists, read before
+the bias's last retune. That reader worked cases by hand and with small decks of its own, and did
+not read the design notes or the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 1
+     - 64 fixed-seed mismatch samples of release 0.3 (signoff sim ... drive --samples 64) gave
+       predriver and output-stage currents at P1dB a sigma of 6.1 and 4.7% at tt and 8.3 and 8.4% at
+       ss_cold. At ss_cold the output-stage stress exceeded 1.98 V in 7 of 64 samples (worst 2.032
+       V), and one sample gave 5.95 dBm of P1dB. At ss_hot AM-PM reached 4.905 deg, 2.6 sigma from
+       the limit. Eight samples could not show this.
+     - fails stress and op1db at yield
+     - The bias was rebuilt (see Changes since the reviews). The header's cap is sensed across a
+       resistor in series with a larger header replica and held by an error amplifier, the constant-
+       gm core and the reference loop are four to eight times larger, and the vg1 replica is twelve
+       fingers.
+     - make yield (doc/yield.rst, 64 samples at tt, ss_cold, ss_hot and ff_hot). In CI
+       stress_mismatch at the five corners, idle_predriver_spread (16 samples, sigma over mean at
+       most 2.5%) and op1db_mismatch, pae_mismatch and stress_mismatch at ss, -40 C, 1.98 V with
+       resistors high.
+     - yes
+   * - 2
+     - Each side's predriver gate bus was 1 um of met2 fed near one end. Computed from the drawn
+       geometry, 6.8 ohm per side against about 30 ohm of gate reactance, and with it sp at ss_hot
+       gave 11.22 dB against 13.06 dB. The extraction is capacitance only, so no bench saw it.
+     - blocks gain
+     - Each gate bus is met2 and met3 together, 3 um wide, fed in its middle (0.33 and 0.47 ohm).
+       Each layout script computes the series resistance of its RF nets, and tools/merge.tcl puts it
+       into the netlist that every bench simulates.
+     - Every bench on ``build/merged/*.spice`` with the resistance. Tcltests of tools/merge.tcl and
+       tools/wires.tcl.
+     - yes
+   * - 3
+     - With -2 dBm at RFIN before EN rose, the header opened and the predriver drove about 100 ns
+       before vg1 left 0 V, so the unloaded secondary swung the sources below ground. M1's Vds
+       peaked at 2.016 V at ff_hot. The benches toggled EN and the supply without RF only.
+     - device stress
+     - A hold keeps vhdr at VDD until a copy of the vg1 replica current flows (MQ1 to MQ7 in the
+       bias).
+     - Bench enable (EN rising and falling and TEST_EN cycling with -2 dBm at RFIN), row
+       enable_stress, at most 1.98 V at every corner.
+     - yes
+   * - 4
+     - Supply power at tt rested on 1.5 mW of margin at the nominal part, against a sigma of 2.59 mW
+       over 64 samples. 21 of 64 typical parts drew more than 50 mW.
+     - fails pdc at yield
+     - The rebuilt bias holds the predriver's current within about 1.4% sigma.
+     - make yield, supply power at tt with its mean, sigma and count past 50 mW.
+     - yes
+   * - 5
+     - The tester's one-point calibration takes the part's own output power from an RF power meter,
+       and the test and tester benches calibrate each corner and sample against the same run's RF
+       output. A tester with one CW source and a DC voltmeter alone cannot grade a part.
+     - blocks the test mode's purpose
+     - None in this release. A zero reading, a differential DC step on the replica pair and a MIM-
+       ratio attenuator are planned, so that the estimate uses constants of the design. Listed in
+       signoff/pending as testmode_dc.
+     - None yet.
+     - no
+   * - 6
+     - The gain row is at 2.4 GHz, but a 2.4 GHz radio uses 2.400 to 2.4835 GHz. With the MIM high
+       every network peaked near 2.25 GHz, and at ff, 85 C, 1.62 V with resistors high the least
+       gain over the band was 11.31 dB.
+     - blocks gain over the band
+     - The input match and the output balun are centred on the band, with every input coil at Q =
+       10.
+     - Rows gain_band and gain_band_supply in both configurations (sp sweeps the band in 0.5 MHz
+       steps and prints the least gain and the worst S11).
+     - yes
+   * - 7
+     - vg2 sits about 12 mV below VDD, so at ff_hot, 1.98 V M2 leaves saturation below a 1.246 V
+       drain, 0.73 V of downward swing against the 0.95 V budget.
+     - degrades op1db
+     - None. vg2 near VDD is the fix for M2's stress at the top drive level (design notes, M2 stress
+       with more gain), and P1dB at ff_hot is 8.7 dBm.
+     - drive at every corner.
+     - yes
+   * - 8
+     - MG2's drain is vg1, so it runs in triode and the replica MG3 sees about vg1 as its Vds while
+       M1 sees ap. I(M1)/I(MG3) is 11% high at ff_hot, 1.98 V and 3% low at ss_cold.
+     - degrades
+     - None in this release. The ratio's spread over the corners is the one recorded in the design
+       notes (Replica ratio moved with the supply), and every row holds at every corner.
+     - drive at every corner and the supply crossings.
+     - yes
+   * - 9
+     - The header's set point spreads 1.84 times over the corners, 4.36 to 8.0 mA per inverter,
+       against the plan's 3.5 to 5 mA window. At ff_hot the predriver draws 17 mA and PAE is 10.7%.
+     - degrades pae
+     - None in this release. The share from the constant-gm core holds the gain at the resistor
+       crossings (design notes, Cap from the constant-gm core follows 1/R squared). PAE at ff_hot is
+       the thinnest binding margin.
+     - pae at every corner, and its mean and sigma in doc/yield.rst.
+     - yes
+   * - 10
+     - With a 100 ns ramp at ss_cold the predriver current settles within 2% 1.17 us after VDD
+       reaches 90%, past the plan's 1 us budget. vhdr slews at about 1.4 V/us, the tail current of
+       MK5 into CC.
+     - degrades startup
+     - None. The specification's row is 2 us and holds at every corner.
+     - startup and startup_mismatch at every corner.
+     - yes
+   * - 11
+     - The vg1 replica MG3 (60 um at L = 0.18 um) alone gives the quiescent output-stage current
+       about 3% sigma at ss_cold over 32 samples, above the 2.5% aim.
+     - degrades
+     - None in this release. At P1dB the output-stage current's sigma is read from make yield
+       (doc/yield.rst), where the aim is judged.
+     - make yield.
+     - yes
+   * - 12
+     - The header replica MR1 to MR3 (about 5 um2 each) gives the quiescent predriver current about
+       1.8% of its 2.6% sigma at ss_cold.
+     - degrades
+     - None. The predriver's spread stays under 2.5% sigma.
+     - idle_predriver_spread in CI, and make yield.
+     - yes
+   * - 13
+     - As EN rises, rdy dips for about 1 ns at 8 of 10 corners and hold rises to 1.6 to 2.08 V, 185
+       ns before vg1 is up. vhdr stayed at VDD, because MK7 was still off.
+     - cosmetic
+     - None. The header does not open in that window.
+     - enable at every corner.
+     - yes
+   * - 14
+     - The reference loop's tail MA5 runs 10 to 44 mV short of saturation at tt and ff_hot, which
+       adds 1.4 mV of offset, 0.2% of the reference current.
+     - cosmetic
+     - None.
+     - None.
+     - no
+
 Changes since the reviews
 -------------------------
 
