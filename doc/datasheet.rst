@@ -2,10 +2,11 @@ thrum-driver datasheet
 ======================
 
 thrum-driver is a 2.4 GHz differential PA driver IP for a SKY130 radio transceiver. It takes a
-50 ohm single-ended input and delivers 13 dB or more of transducer gain and 7.8 dBm or more of
-output 1-dB compression into 50 ohm, with AM-PM of at most 3.6 deg up to that point, from a
+50 ohm single-ended input and delivers 13.9 dB or more of transducer gain and 7.6 dBm or more of
+output 1-dB compression into 50 ohm, with AM-PM of at most 4.2 deg up to that point, from a
 1.62 to 1.98 V supply. A test mode lets a production tester with one CW source and a DC
-voltmeter grade gain and compression.
+voltmeter grade gain and compression, once a one-point calibration has taken the output power of
+the same part (see Limits not met).
 
 A pair of CMOS inverters, self-biased in class A through ``res_high_po`` feedback resistors,
 drives a common-gate cascode output stage through a doubly-tuned interstage transformer. The nMOS
@@ -38,7 +39,7 @@ Pin         Direction Description
 RFIN        in        50 ohm single-ended RF input
 RFOUT       out       50 ohm single-ended RF output
 VDD, VSS    supply    1.62 to 1.98 V
-EN          in        driver enable, 1.8 V CMOS, high to run
+EN          in        driver enable, 1.8 V CMOS, high to run; may change with RF present
 TEST_EN     in        test mode, high turns the detector on
 DET, DETREF out       detector and replica DC outputs, for a voltmeter of 10 Mohm or more
 =========== ========= ==================================================================
@@ -51,7 +52,8 @@ Condition                   Range          Note
 =========================== ============== ==============================================
 Supply VDD                  1.62 to 1.98 V
 Temperature                 -40 to 85 C
-Carrier frequency           2.4 GHz        the coils are tuned here
+Carrier frequency           2.400 to       the coils are centred on the band
+                            2.4835 GHz
 Available input power       up to -2 dBm   the output-stage devices stay at or below
                                            1.98 V of Vds, Vgs and Vgd there
 Source and load             50 ohm
@@ -66,41 +68,68 @@ the IP has no pads.
 Electrical characteristics
 --------------------------
 
-Every figure comes from ``signoff run signoff/thrum.toml`` with ``thrum_pre`` and ``thrum_out``
-simulated from their extracted layouts (capacitance only) and the bias block and the detector
-from their schematics. Typical is the tt run. Minimum and maximum span the five corners, and
-the mismatch rows span 8 fixed-seed samples at each corner (16 for test mode). The last column
-names the bench and the source of the figure.
+Every figure comes from one ``signoff run signoff/thrum.toml`` inside ``.ci/run`` on a clean clone
+of commit 3260674, with ``thrum_pre`` and ``thrum_out`` simulated from their extracted layouts
+(capacitance only, with the project's computed wire resistance) and the bias block and the
+detector from their schematics. Typical is the tt run. Minimum and maximum span the five corners,
+and the mismatch rows span 8 fixed-seed samples at each corner (16 for test mode). The last column
+names the bench and the source of the figure. ``doc/yield.rst`` gives the mean and sigma over the
+mismatch samples at four corners.
 
 ==================================== ======= ======= ======= ====== ==================
 Parameter                            Min     Typ     Max     Unit   Bench, source
 ==================================== ======= ======= ======= ====== ==================
-Small-signal gain at 2.4 GHz         13.06   14.99   16.35   dB     ``sp``, extracted
-Output P1dB                          7.87    8.55    9.08    dBm    ``drive``, extracted
-Output P1dB, with mismatch           6.23            9.78    dBm    ``drive``, extracted
-AM-PM, 20 dB back-off to P1dB        0.55    1.30    3.60    deg    ``drive``, extracted
-AM-PM, with mismatch                 0.32            3.95    deg    ``drive``, extracted
-PAE at P1dB                          11.9    14.2    15.3    %      ``drive``, extracted
-PAE at P1dB, with mismatch           11.3            16.8    %      ``drive``, extracted
-Supply power at P1dB drive                   48.5            mW     ``drive``, extracted
-Least stability factor mu, to 40 GHz 1.00005 1.00007         --     ``sp``, extracted
-Output, no RF, after power-up        -138.7  -134.0  -134.0  dBm    ``chip``, extracted
-Start-up settling from supply ramp   0.10    0.16    0.35    us     ``startup``, schematic
-Supply current, EN low               0.50    0.54    11.8    uA     ``startup``, schematic
-Model AM-PM error at P1dB                    0.04    0.19    deg    ``model``, model and extracted
-ACPR, 20 tones, 6 dB back-off        -39.4   -39.4   -38.0   dBc    ``acpr``, model
+Small-signal gain at 2.4 GHz         13.94   15.69   16.77   dB     ``sp``, extracted
+Least gain, 2.400 to 2.4835 GHz      13.31   15.67   16.77   dB     ``sp``, extracted
+Output P1dB                          7.65    8.23    8.72    dBm    ``drive``, extracted
+Output P1dB, with mismatch           7.45            8.86    dBm    ``drive``, extracted
+AM-PM, 20 dB back-off to P1dB        0.42    1.72    4.16    deg    ``drive``, extracted
+AM-PM, with mismatch                 0.40            4.52    deg    ``drive``, extracted
+PAE at P1dB                          10.7    13.2    15.3    %      ``drive``, extracted
+PAE at P1dB, with mismatch           10.6            15.5    %      ``drive``, extracted
+Supply power at P1dB drive                   48.7            mW     ``drive``, extracted
+Least stability factor mu, to 40 GHz 1.00006 1.00007         --     ``sp``, extracted
+Output, no RF, after power-up        -141.7  -133.3  -131.8  dBm    ``chip``, extracted
+Start-up settling from supply ramp   0.17    0.24    0.93    us     ``startup``, schematic
+Supply current, EN low               0.59    0.64    12.1    uA     ``startup``, schematic
+Model AM-PM error at P1dB                    0.05    0.28    deg    ``model``, model and extracted
+ACPR, 20 tones, 6 dB back-off        -39.3   -39.3   -37.9   dBc    ``acpr``, model
 ==================================== ======= ======= ======= ====== ==================
 
-The supply crossings (slow devices at 1.98 V, fast devices at 1.62 V) give at worst 13.76 dB of
-gain, 6.91 dBm of P1dB, 2.93 deg of AM-PM and 10.7% of PAE, and the resistor crossings 12.83 dB,
-7.01 dBm, 2.16 deg and 10.95% (``signoff run signoff/thrum_cross.toml``). The README lists every
-row with its margin.
+The supply crossings (slow devices at 1.98 V, fast devices at 1.62 V) give at worst 13.94 dB of
+gain, 6.83 dBm of P1dB, 4.16 deg of AM-PM and 10.4% of PAE. The resistor crossings give at worst
+13.35 dB of gain and 12.73 dB over the band, 6.44 dBm of P1dB, 2.61 deg of AM-PM and 10.97% of
+PAE (``signoff sim signoff/thrum_cross.toml drive sp --samples 8``, extracted). The README lists
+every row with its margin.
+
+Limits not met
+--------------
+
+These figures miss a limit outside the locked corners, and stand open in ``signoff/pending``:
+
+================================= ==================================== ===================
+Figure                            Where                                Value and limit
+================================= ==================================== ===================
+Output-stage device stress        ss, -40 C, 1.98 V, resistors and     2.008 V, at most
+                                  MIM low                              1.98 V
+PAE at P1dB, with mismatch        ss, -40 C, 1.98 V, resistors and     9.94% in one of 8
+                                  MIM high                             samples, at least
+                                                                       10%
+Tester's P1dB error, mismatch     ss_cold, one run of release 0.3      1.83 dB, at most
+                                                                       1.5 dB
+================================= ==================================== ===================
+
+The stress row means that the output stage's devices see up to 2.008 V at the top drive level at
+that crossing, so the input drive must stay below -2 dBm there. The test mode still needs the
+part's own output power from an RF power meter for its one-point calibration, so a tester with a
+DC voltmeter alone cannot yet grade a part.
 
 Typical performance
 -------------------
 
 The curves come from ``make datasheet``, which runs ``drive``, ``sp`` and ``test`` at tt and the
-corners named in each plot and draws them with ``tools/datasheet.tcl`` (gnuplot). They are
+corners named in each plot and draws them with ``tools/datasheet.tcl`` (gnuplot). They were made
+for release 0.3 and were not made again for the rebuilt bias and the band-centred coils. They are
 transistor runs with the extracted core, except ACPR, which is the model's.
 
 .. image:: datasheet_gain.png
@@ -169,16 +198,16 @@ less, or a calibration level that was not applied).
 =============================================== ======= ======= ====== ===================
 Parameter                                       Typ     Max     Unit   Bench, source
 =============================================== ======= ======= ====== ===================
-Power estimate error, -4 to 6 dBm out           0.02    0.20    dB     ``test``, extracted
-Power estimate error, with mismatch                     0.62    dB     ``test``, extracted
-Tester's gain error                             0.00    0.16    dB     ``tester``, extracted
-Tester's P1dB error                             0.23    0.95    dB     ``tester``, extracted
+Power estimate error, -4 to 6 dBm out           0.00    0.24    dB     ``test``, extracted
+Power estimate error, with mismatch                     0.51    dB     ``test``, extracted
+Tester's gain error                             0.00    0.17    dB     ``tester``, extracted
+Tester's P1dB error                             0.05    0.84    dB     ``tester``, extracted
 =============================================== ======= ======= ====== ===================
 
 The ``tester`` bench applies eight levels from -18 to 0 dBm, calibrates at the level nearest
 2 dBm out, and compares the tester's gain and P1dB with the same rule on the run's RF output. The
-detector's bias follows the poly resistors' corner, so the tester reads P1dB up to 0.89 dB high
-at the slow corners and up to 0.95 dB low at the fast corners. A production limit on P1dB must
+detector's bias follows the poly resistors' corner, so the tester's P1dB error reaches 0.84 dB
+(ss_hot) in the sign-off run above. A production limit on P1dB must
 carry that error as a guard band. The nominal part passes at every corner. With 8 mismatch samples
 at each corner (one run outside CI) the P1dB error reached 1.83 dB and the gain error 0.22 dB, and
 every sample passed.
@@ -230,7 +259,7 @@ Layout
 ============== ============= ========== ==============================================
 Cell           Size          Area       Checks
 ============== ============= ========== ==============================================
-``thrum_pre``  177 x 152 um  26,965 um2 DRC clean (KLayout deck and Magic), LVS matched
+``thrum_pre``  177 x 160 um  28,221 um2 DRC clean (KLayout deck and Magic), LVS matched
 ``thrum_out``  160 x 74 um   11,837 um2 DRC clean (KLayout deck and Magic), LVS matched
 ============== ============= ========== ==============================================
 

@@ -21,16 +21,21 @@ The cells in brackets are drawn. Their layouts are Magic scripts in `layout/`, a
 simulates their extracted netlists. The bias, the detector, the coils and the baluns are schematic
 or lumped models.
 
-This is release 0.3. It adds to the drawn and extracted core of release 0.2 a behavioural model
-of the two active stages in Verilog-A (`model/thrum_drv.va`, compiled by OpenVAF), fitted at each
-corner from block runs of the same corner, the ACPR record that only the model can make, the
-production tester procedure (`tools/tester.tcl`) and the datasheet (`doc/datasheet.rst`).
+This is release 0.4, part one. It takes the design of release 0.3 beyond its eight fixed-seed
+samples and its capacitance-only extraction. The bias is rebuilt so that the predriver's and the
+output stage's currents hold over mismatch, the header opens only once vg1 is up so that EN can
+change with RF present, each layout script computes the resistance of its RF wiring and the
+benches simulate it, the coils are centred on the whole 2.400 to 2.4835 GHz band, and
+`make yield` turns 64 fixed-seed mismatch samples at four corners into the tables of
+`doc/yield.rst`.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/thrum.toml` with `thrum_pre` and `thrum_out`
-simulated from their extracted layouts (capacitance only, fingers joined) and the bias and the
-detector from their schematic netlists, with junction areas and estimated wire loads. signoff
+Every figure below comes from one `signoff run signoff/thrum.toml` inside `.ci/run` on a clean
+clone of commit 3260674, with `thrum_pre` and `thrum_out` simulated from their extracted layouts
+(capacitance only, fingers joined, with the wire resistance that the layout scripts compute) and
+the bias and the detector from their schematic netlists, with junction areas and estimated wire
+loads. signoff
 labels such runs "met on the schematic", because two cells are not drawn. The five corners are
 those of the limits file (tt at 1.8 V and 27 C, ss at 1.62 V and ff at 1.98 V, each at -40 and
 85 C, with resistors and MIM high at ss and low at ff). The typical column is the tt run. The worst
@@ -40,24 +45,24 @@ to the limit.
 
 | Row | Limit | Typical | Worst | Where | Margin | Bench |
 |---|---|---|---|---|---|---|
-| Small-signal gain at 2.4 GHz | at least 12 dB | 14.99 dB | 13.06 dB | ss_hot | 1.06 dB | `sp` |
-| Output P1dB into 50 ohm | at least 6 dBm | 8.55 dBm | 7.87 dBm | ss_cold | 1.87 dB | `drive` |
-| AM-PM from 20 dB back-off to P1dB | at most 5 deg | 1.30 deg | 3.60 deg | ss_hot | 1.40 deg | `drive` |
-| PAE at P1dB | at least 10% | 14.2% | 11.9% | ff_hot | 1.9 points | `drive` |
-| Supply power at P1dB drive (tt only) | at most 50 mW | 48.5 mW | | | 1.5 mW | `drive` |
-| Test-mode estimate error, -4 to 6 dBm | at most 1.5 dB | 0.02 dB | 0.20 dB | ss_hot | 1.30 dB | `test` |
-| Test-mode error with mismatch, 16 samples | at most 1.5 dB | | 0.62 dB | ff_hot sample 13 | 0.88 dB | `test` |
-| AM-PM with mismatch, 8 samples | at most 5 deg | | 3.95 deg | ss_hot sample 6 | 1.05 deg | `drive` |
-| Model against transistors, AM-PM at P1dB | at most 1 deg | 0.04 deg | 0.19 deg | ss_hot | 0.81 deg | `model` |
-| Whole circuit from power-up, -10 dBm in | at least 1 dBm | 4.60 dBm | 2.76 dBm | ss_hot | 1.76 dB | `chip` |
-| Least mu, 0.1 to 40 GHz | at least 1 | 1.00007 | 1.00005 | ss_cold, at 40 GHz | | `sp` |
-| Output with no RF after power-up | at most -50 dBm | -134.0 dBm | -134.0 dBm | tt | 84 dB | `chip` |
-| Start-up settling, supply ramp, EN and supply step | at most 2 us | 0.16 us | 0.35 us | ss_cold | 1.65 us | `startup` |
-| AM-PM at tt, stretch | at most 2 deg | 1.30 deg, met | | | 0.70 deg | `drive` |
-| ACPR, 20 tones at 6 dB back-off, stretch, model | at most -30 dBc | -39.4 dBc, met | -38.0 dBc | ss_hot | 8.0 dB | `acpr` |
+| Small-signal gain at 2.4 GHz | at least 12 dB | 15.69 dB | 13.94 dB | ss_hot | 1.94 dB | `sp` |
+| Output P1dB into 50 ohm | at least 6 dBm | 8.23 dBm | 7.65 dBm | ss_hot | 1.65 dB | `drive` |
+| AM-PM from 20 dB back-off to P1dB | at most 5 deg | 1.72 deg | 4.16 deg | ss_hot | 0.84 deg | `drive` |
+| PAE at P1dB | at least 10% | 13.2% | 10.7% | ff_hot | 0.7 points | `drive` |
+| Supply power at P1dB drive (tt only) | at most 50 mW | 48.7 mW | | | 1.3 mW | `drive` |
+| Test-mode estimate error, -4 to 6 dBm | at most 1.5 dB | 0.00 dB | 0.24 dB | ss_hot | 1.26 dB | `test` |
+| Test-mode error with mismatch, 16 samples | at most 1.5 dB | | 0.51 dB | ss_hot sample 11 | 0.99 dB | `test` |
+| AM-PM with mismatch, 8 samples | at most 5 deg | | 4.52 deg | ss_hot sample 8 | 0.48 deg | `drive` |
+| Model against transistors, AM-PM at P1dB | at most 1 deg | 0.05 deg | 0.28 deg | ss_cold | 0.72 deg | `model` |
+| Whole circuit from power-up, -10 dBm in | at least 1 dBm | 5.27 dBm | 3.61 dBm | ss_hot | 2.61 dB | `chip` |
+| Least mu, 0.1 to 40 GHz | at least 1 | 1.00007 | 1.0001 | ss_cold | | `sp` |
+| Output with no RF after power-up | at most -50 dBm | -133.3 dBm | -131.8 dBm | ss_cold | 82 dB | `chip` |
+| Start-up settling, supply ramp, EN and supply step | at most 2 us | 0.24 us | 0.93 us | ss_cold | 1.07 us | `startup` |
+| AM-PM at tt, stretch | at most 2 deg | 1.72 deg, met | | | 0.28 deg | `drive` |
+| ACPR, 20 tones at 6 dB back-off, stretch, model | at most -30 dBc | -39.3 dBc, met | -37.9 dBc | ss_hot | 7.9 dB | `acpr` |
 
 mu falls toward 1 at the top of the sweep at every corner, because S21 vanishes and S22
-approaches 1 there. Below 12 GHz the least mu is 1.01 or more.
+approaches 1 there.
 
 The model row compares the behavioural model, fitted at each corner from block runs of the
 extracted core, with a transistor run of the whole driver at the same corner. The ACPR row comes
@@ -68,33 +73,39 @@ the specification's ranges.
 
 | Row | Limit | Typical | Worst | Where | Margin | Bench |
 |---|---|---|---|---|---|---|
-| Output-stage device stress at the top drive level | at most 1.98 V | 1.74 V | 1.90 V | ss_cold | 0.08 V | `drive` |
-| Predriver Vds - Vdsat up to P1dB (tt, ss_hot) | at least 0 V | 0.094 V | 0.021 V | ss_hot | 0.021 V | `drive` |
-| The same with mismatch, 8 samples | at least 0 V | | 0.015 V | ss_hot sample 5 | 0.015 V | `drive` |
-| Output P1dB with mismatch, 8 samples | at least 6 dBm | | 6.23 dBm | ss_cold sample 7 | 0.23 dB | `drive` |
-| PAE with mismatch, 8 samples | at least 10% | | 11.3% | ff_hot sample 7 | 1.3 points | `drive` |
-| Share of the inverters' current into the transformer | at least 0.67 | 0.78 | 0.71 | ff_hot | 0.04 | `pre` |
-| Predriver output resistance over transformer input resistance | at least 2 | 3.57 | 2.48 | ff_hot | 0.48 | `pre` |
-| Supply current with EN low | at most 20 uA | 0.54 uA | 11.8 uA | ff_hot | 8.2 uA | `startup` |
-| Header gate below VDD with EN low | at most 10 mV | 0.013 mV | 0.021 mV | ss_cold | | `startup` |
+| Output-stage device stress at the top drive level | at most 1.98 V | 1.75 V | 1.91 V | ss_cold | 0.07 V | `drive` |
+| The same with mismatch, 8 samples | at most 1.98 V | | 1.93 V | ss_cold sample 1 | 0.05 V | `drive` |
+| The same while EN rises, TEST_EN cycles and EN falls, -2 dBm in | at most 1.98 V | 1.76 V | 1.93 V | ss_cold | 0.05 V | `enable` |
+| Predriver Vds - Vdsat up to P1dB (tt, ss_hot) | at least 0 V | 0.103 V | 0.034 V | ss_hot | 0.034 V | `drive` |
+| The same with mismatch, 8 samples | at least 0 V | | 0.030 V | ss_hot sample 8 | 0.030 V | `drive` |
+| Output P1dB with mismatch, 8 samples | at least 6 dBm | | 7.45 dBm | ss_hot sample 7 | 1.45 dB | `drive` |
+| PAE with mismatch, 8 samples | at least 10% | | 10.6% | ff_hot sample 7 | 0.6 points | `drive` |
+| Gain at 2.4 GHz with mismatch, 8 samples | at least 12 dB | | 13.78 dB | ss_hot sample 7 | 1.78 dB | `sp` |
+| Least gain, 2.400 to 2.4835 GHz | at least 12 dB | 15.67 dB | 13.31 dB | ss_hot | 1.31 dB | `sp` |
+| Quiescent predriver current, sigma over mean, 16 samples | at most 2.5% | 1.06% to 1.57% over the corners | 1.57% | ff_cold | 0.93 points | `idle` |
+| Start-up settling with mismatch, 8 samples | at most 2 us | | 0.98 us | ss_cold sample 6 | 1.02 us | `startup` |
+| Share of the inverters' current into the transformer | at least 0.67 | 0.79 | 0.73 | ff_hot | 0.06 | `pre` |
+| Predriver output resistance over transformer input resistance | at least 2 | 3.78 | 2.67 | ff_hot | 0.67 | `pre` |
+| Supply current with EN low | at most 20 uA | 0.64 uA | 12.1 uA | ff_hot | 7.9 uA | `startup` |
+| Header gate below VDD with EN low | at most 10 mV | 0.064 mV | 0.139 mV | ss_cold | | `startup` |
 | vg1 with EN low | at most 10 mV | 0.005 mV | 0.119 mV | ff_hot | | `startup` |
-| Output-stage current peak over final after a start | at most 1.2 | 1.01 | 1.09 | ff_cold | 0.11 | `startup` |
-| The same during a 100 us supply ramp, EN high | at most 1.2 | 1.00 | 1.08 | ss_cold | 0.12 | `ramp` |
-| Least phase margin of the bias loops | at least 45 deg | 66.4 deg | 63.8 deg | ff_cold | 18.8 deg | `loop` |
-| Least gain margin of the bias loops | at least 10 dB | 21.0 dB | 20.3 dB | ff_cold | 10.3 dB | `loop` |
+| Output-stage current peak over final after a start | at most 1.2 | 1.03 | 1.06 | ss_cold | 0.14 | `startup` |
+| The same during a 100 us supply ramp, EN high | at most 1.2 | 1.00 | 1.01 | ss_cold | 0.19 | `ramp` |
+| Least phase margin of the bias loops | at least 45 deg | 56.4 deg | 54.4 deg | ss_cold | 9.4 deg | `loop` |
+| Least gain margin of the bias loops | at least 10 dB | 14.0 dB | 13.4 dB | ss_cold | 3.4 dB | `loop` |
 | Constant-gm core's loop gain | at most 0.8 | 0.59 | 0.62 | ff_hot | 0.18 | `loop` |
 | res_high_po noise over 4kTR, two sizes | 0.95 to 1.05 | 1.000 | 1.000 | | | `resnoise` |
-| Gain, slow devices at 1.98 V, fast at 1.62 V | at least 12 dB | | 13.76 dB | ss_hot, 1.98 V | 1.76 dB | `sp` |
-| P1dB, the same crossings | at least 6 dBm | | 6.91 dBm | ss_cold, 1.98 V | 0.91 dB | `drive` |
-| AM-PM, the same crossings | at most 5 deg | | 2.93 deg | ss_hot, 1.98 V | 2.07 deg | `drive` |
-| PAE, the same crossings | at least 10% | | 10.7% | ss_cold, 1.98 V | 0.7 points | `drive` |
-| Stress, the same crossings | at most 1.98 V | | 1.89 V | ss_cold, 1.98 V | 0.09 V | `drive` |
-| Test-mode error and start-up, the same crossings | 1.5 dB, 2 us | | 0.21 dB, 0.22 us | ss_hot 1.98 V, ss_cold 1.98 V | | `test`, `startup` |
-| Tester's gain against the RF output | at most 0.5 dB | 0.00 dB | 0.16 dB | ss_hot | 0.34 dB | `tester` |
-| Tester's P1dB against the RF output | at most 1.5 dB | 0.23 dB | 0.95 dB | ff_cold | 0.55 dB | `tester` |
+| Gain, slow devices at 1.98 V, fast at 1.62 V | at least 12 dB | | 13.94 dB | ss_hot, 1.62 V | 1.94 dB | `sp` |
+| P1dB, the same crossings | at least 6 dBm | | 6.83 dBm | ss_cold, 1.98 V | 0.83 dB | `drive` |
+| AM-PM, the same crossings | at most 5 deg | | 4.16 deg | ss_hot, 1.62 V | 0.84 deg | `drive` |
+| PAE, the same crossings | at least 10% | | 10.4% | ss_cold, 1.98 V | 0.4 points | `drive` |
+| Stress, the same crossings | at most 1.98 V | | 1.91 V | ss_cold, 1.62 V | 0.07 V | `drive` |
+| Test-mode error and start-up, the same crossings | 1.5 dB, 2 us | | 0.25 dB, 0.93 us | ss_hot 1.98 V, ss_cold 1.62 V | | `test`, `startup` |
+| Tester's gain against the RF output | at most 0.5 dB | 0.00 dB | 0.17 dB | ss_hot | 0.33 dB | `tester` |
+| Tester's P1dB against the RF output | at most 1.5 dB | 0.05 dB | 0.84 dB | ss_hot | 0.66 dB | `tester` |
 | Tester's verdict on the nominal part | pass | pass | pass | every corner | | `tester` |
-| AM-PM of the model itself | at most 5 deg | 1.34 deg | 3.79 deg | ss_hot | 1.21 deg | `model` |
-| Model against transistors at the supply crossings | at most 1 deg | | 0.46 deg | ss_cold, 1.98 V | 0.54 deg | `model` |
+| AM-PM of the model itself | at most 5 deg | 1.78 deg | 4.37 deg | ss_hot | 0.63 deg | `model` |
+| Model against transistors at the supply crossings | at most 1 deg | | 0.48 deg | ss_cold, 1.98 V | 0.52 deg | `model` |
 
 The supply rows run every corner at both 1.62 and 1.98 V. `signoff/thrum_cross.toml` holds gain,
 mu, P1dB, AM-PM, PAE, stress, test mode and start-up with resistors and MIM high against fast
@@ -125,7 +136,9 @@ least-squares fit in Tcl (`tools/fit.tcl`) gives the coefficients. The bench the
 drive on the model and on the transistors and compares the phase change from the lowest level to
 each one's own P1dB.
 
-From `signoff run signoff/thrum.toml` and `signoff/thrum_cross.toml`, in degrees and dB:
+From `signoff run signoff/thrum.toml` and `signoff/thrum_cross.toml` of release 0.3, before the
+bias was rebuilt and the coils centred, in degrees and dB (the results tables above give this
+release's worst errors):
 
 | Corner | Phase at P1dB, transistors | Model | Error | Gain error | P1dB error |
 |---|---|---|---|---|---|
@@ -155,8 +168,9 @@ The `acpr` bench fits the model the same way and drives it with 20 tones 5 MHz a
 drawn from a fixed seed (`tools/multitone.tcl`). The mean input power is the model's output P1dB
 less 6 dB and less its small-signal gain. `tools/acpr.tcl` takes one whole period of the tones,
 200 ns after 100 ns of settling, and gives the power in the adjacent 100 MHz channels against the
-main channel. ACPR is -38.0 dBc at ss_hot and -39.4 dBc at tt. `make acpr-sweep` runs 0 to 12 dB
-of back-off at the five corners. Its result is in the datasheet: ACPR is -30 dBc or less from 4 dB
+main channel. ACPR is -37.9 dBc at ss_hot and -39.3 dBc at tt. `make acpr-sweep` runs 0 to 12 dB
+of back-off at the five corners. Its result in the datasheet is from release 0.3 and was not run
+again: ACPR is -30 dBc or less from 4 dB
 of back-off at every corner, and -26.0 dBc at ff_hot with no back-off.
 
 The planted fault replica_wide draws the vg1 replica in the bias with six fingers instead of
@@ -178,21 +192,19 @@ still agrees with the transistors within 0.46 deg.
 `signoff run signoff/thrum_pre.toml` and `signoff run signoff/thrum_out.toml` each end in SIGNOFF
 PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched, and the
 cell's own row at the five corners on signoff's finger-by-finger extraction. Those two rows run without
-mismatch. Against the
-schematic of release 0.2 part one, the drawn core moved the worst gain from 12.92 to 13.08 dB, P1dB
-from 7.77 to 7.87 dBm and AM-PM from 3.38 to 3.56 deg, after the retune that the design notes
-describe. The thinnest margins are P1dB with mismatch at ss_cold (0.23 dB), the predriver's
-saturation margin with mismatch at ss_hot (15 mV) and the stress at ss_cold (0.08 V). In CI
-mismatch runs at the five corners, on `drive` and `test`; the bias benches (`startup`, `ramp`,
-`loop`) run without mismatch.
+mismatch. The thinnest margins of the results tables are PAE at ff_hot (0.7 points, 0.6 with
+mismatch), AM-PM with mismatch at ss_hot (0.48 deg) and the stress at ss_cold (0.07 V, 0.05 V with
+mismatch). In CI mismatch runs at the five corners on `drive`, `sp`, `test`, `startup` and `idle`;
+`ramp` and `loop` run without mismatch.
 
 The extraction holds capacitance only, so each layout script computes the resistance of its RF
 wiring from the drawn geometry and the kit's sheet and via resistances, and `make extract` puts it
-in series with the device terminals in the netlists that the benches simulate (the design notes
-give the method and every figure). The gate buses of the predriver are met2 and met3 together and
-fed in their middle: 0.33 ohm on gp and 0.47 ohm on gn, where the first layout computed to about
-6.8 ohm per side. The figures of the results table above were recorded before the resistance
-was added. At ss_hot, on the extracted core:
+in series with the device terminals in the netlists that the benches simulate. This resistance is
+the project's own estimate, not an extraction (the design notes give the method and every
+figure). The gate buses of the predriver are met2 and met3 together and fed in their middle:
+0.33 ohm on gp and 0.47 ohm on gn, where the first layout computed to about 6.8 ohm per side. The
+finger poly and contacts carry no resistance in these netlists, as in the kit's models. At
+ss_hot, on the extracted core with the bias of release 0.3:
 
 | Netlist | Gain (`sp`) | P1dB | AM-PM | PAE |
 |---|---|---|---|---|
@@ -202,36 +214,49 @@ was added. At ss_hot, on the extracted core:
 | strapped buses, with resistance | 12.59 dB | 7.81 dBm | 3.61 deg | 13.8% |
 
 Gain comes from `signoff sim signoff/thrum.toml sp --corner ss_hot`, the rest from
-`signoff sim signoff/thrum.toml drive --corner ss_hot --samples 0`. Two rows miss with the
-resistance in, and both are listed in the design notes: the gain at ff, 85 C, 1.62 V with
-resistors and MIM high is 11.74 dB (`gain_supply` of `signoff/thrum_cross.toml`, at least 12 dB),
-and with Cd drawn as two units every mismatch sample after it is drawn afresh, and the new set's
-weakest part at ss_cold gives 5.75 dBm of P1dB (`op1db_mismatch`, at least 6 dBm).
+`signoff sim signoff/thrum.toml drive --corner ss_hot --samples 0`. The coils were then centred
+on the band, which gives the figures of the results tables.
 
-Once, outside CI, the 8 and 16 mismatch samples ran at three crossings on the extracted core
-(`signoff sim` on a copy of `signoff/thrum_cross.toml` that adds the samples). At ss, -40 C,
-1.98 V with resistors and MIM high, sample 7 misses P1dB (5.81 dBm) and PAE (9.26%), and a second
-sample PAE (9.98%). That sample's header cap sits about 13% low, so the predriver's current sets
-its compression. This is open in `signoff/pending` as crossing_mismatch. At ff, 85 C, 1.98 V with
-resistors high and at ss, -40 C, 1.62 V with resistors low every row holds: the worst are
-6.97 dBm of P1dB, 10.27% of PAE, 2.43 deg of AM-PM, 1.96 V of stress and 0.58 dB of test-mode
-error. On the schematic the same three crossings held, at 6.78 dBm and 10.8% at worst.
+### Mismatch, enable under RF and the band
+
+The bias was rebuilt so that the stage currents hold over mismatch (the design notes describe it).
+`doc/yield.rst` holds, for each of tt, ss_cold, ss_hot and ff_hot, the mean, sigma and worst
+sample of every binding row and budget. Its present tables come from the first eight samples of
+the sign-off run above, because the 64-sample run of `make yield` was started on this design and
+stopped before it finished. From those eight samples the predriver's current at P1dB spreads 1.3
+to 2.0% sigma and the output stage's 0.7 to 1.6% over the four corners, against 6.1 and 4.7% at tt
+in release 0.3. Supply power at tt is 48.6 mW mean with 0.76 mW sigma. The binding margins in
+sigma are least for AM-PM at ss_hot (3.3 sigma) and the stress at ss_cold (4.4 sigma), and
+supply power at tt lies 1.8 sigma inside 50 mW.
+
+The header opens only once vg1 is up, so EN may rise or fall with RF present. The `enable` bench
+applies the top drive level (-2 dBm available) before EN rises, cycles TEST_EN and lowers EN, and
+the output-stage stress over the whole run is at most 1.93 V (ss_cold), against 2.016 V at ff_hot
+before the hold.
+
+`sp` sweeps 2.400 to 2.4835 GHz in 0.5 MHz steps and prints the least gain and the worst S11 over
+the band. The least gain is 13.31 dB at ss_hot, 12.73 dB at the double crossing ff, 85 C, 1.62 V
+with resistors and MIM high (`signoff sim signoff/thrum_cross.toml sp`), where it was 11.31 dB
+before the coils were centred.
 
 ### What is open
 
-`signoff/pending`, which CI prints, lists what is not met: the stress at one double crossing (2.04
-V at ss, -40 C, 1.98 V with resistors and MIM low) and P1dB and PAE with mismatch at one crossing
-(ss, -40 C, 1.98 V with resistors and MIM high). Each of these two records its best figure and
-three attempts, and the design notes give the analysis. The third row is the tester's P1dB error
-with mismatch: in one run outside CI (`signoff sim` on a copy of `signoff/thrum.toml` with 8
-mismatch samples on `tester` at each corner) it reached 1.83 dB at ss_cold sample 4, and 3 of 40
-samples exceeded 1.5 dB. The gain error stayed within 0.22 dB and every sample passed the tester.
-Only the detector's resize has been tried against it. The planted faults no_startup (start-up
-device's drain on the wrong net), pmos_half (predriver pMOS at half width, in the schematic and
-the layout) and replica_wide (the vg1 replica at one and a half times its width) are patches in
-`tests/cases/` that `signoff run signoff/thrum.toml` applies to a copy, and each must fail its
-row. The layout fault swapped_drains (the output stage's cascode drains crossed between the sides)
-must fail LVS in `signoff run signoff/thrum_out.toml`.
+`signoff/pending`, which CI prints, lists what is not met:
+
+- the stress at the double crossing ss, -40 C, 1.98 V with resistors and MIM low, 2.008 V (2.037 V
+  in release 0.3), whose three recorded attempts were made on the earlier bias;
+- PAE with mismatch at ss, -40 C, 1.98 V with resistors and MIM high, 9.94% in one sample of eight
+  (P1dB with mismatch there now holds);
+- the tester's P1dB error with mismatch, 1.83 dB in one run of release 0.3 outside CI;
+- a test mode that grades a part with a DC voltmeter alone, which is not built: the tester still
+  calibrates on the part's own output power;
+- the 64-sample record of `make yield`, which is not made.
+
+The planted faults no_startup (start-up device's drain on the wrong net), pmos_half (predriver
+pMOS at half width, in the schematic and the layout) and replica_wide (the vg1 replica wider than
+drawn) are patches in `tests/cases/` that `signoff run signoff/thrum.toml` applies to a copy, and
+each must fail its row. The layout fault swapped_drains (the output stage's cascode drains crossed
+between the sides) must fail LVS in `signoff run signoff/thrum_out.toml`.
 
 ### Run time
 
