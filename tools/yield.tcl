@@ -78,47 +78,47 @@ proc yield::toml {path} {
     return $tables
 }
 
-# the line without its comment, keeping a # inside quotes
-proc yield::uncomment {line} {
-    set quote ""
-    for {set i 0} {$i < [string length $line]} {incr i} {
-        set c [string index $line $i]
-        if {$quote ne ""} {
-            if {$c eq "\\" && $quote eq "\""} {
-                incr i
-            } elseif {$c eq $quote} {
-                set quote ""
-            }
-        } elseif {$c eq "\"" || $c eq "'"} {
-            set quote $c
-        } elseif {$c eq "#"} {
-            return [string range $line 0 $i-1]
-        }
-    }
-    return $line
-}
-
-# open brackets and braces outside quotes
-proc yield::depth {text} {
-    set depth 0
+# the text with every quoted character blanked, so that # and brackets inside strings do not count
+proc yield::unquoted {text} {
+    set plain ""
     set quote ""
     for {set i 0} {$i < [string length $text]} {incr i} {
         set c [string index $text $i]
         if {$quote ne ""} {
             if {$c eq "\\" && $quote eq "\""} {
+                append plain "  "
                 incr i
-            } elseif {$c eq $quote} {
+                continue
+            }
+            if {$c eq $quote} {
                 set quote ""
             }
+            append plain " "
         } elseif {$c eq "\"" || $c eq "'"} {
             set quote $c
-        } elseif {$c in {[ \{}} {
-            incr depth
-        } elseif {$c in {] \}}} {
-            incr depth -1
+            append plain " "
+        } else {
+            append plain $c
         }
     }
-    return $depth
+    return $plain
+}
+
+# the line without its comment, keeping a # inside quotes
+proc yield::uncomment {line} {
+    set at [string first # [unquoted $line]]
+    if {$at < 0} {
+        return $line
+    }
+    return [string range $line 0 $at-1]
+}
+
+# open brackets and braces outside quotes
+proc yield::depth {text} {
+    set plain [unquoted $text]
+    set opened [regexp -all {[\[\{]} $plain]
+    set closed [regexp -all {[\]\}]} $plain]
+    return [expr {$opened - $closed}]
 }
 
 # index of the next character that is not a space, from i
