@@ -286,6 +286,14 @@ Bias currents spread with mismatch
    reference loop are four to eight times larger, and the vg1 replica is twelve fingers. Over 32
    samples at ss_hot the two currents spread 1.38 and 1.22% sigma (``drive``, earlier layout).
 
+Header loop slow out of the rail
+   At ss, -40 C, 1.62 V with resistors and MIM low the header is fully open, with vhdr at 0 V, and
+   the 50 mV supply step of ``startup`` brings the loop out of the rail. vhdr was still moving
+   3 us later (``signoff run signoff/thrum_cross.toml``), because the amplifier's 10 uA tail
+   slewed CC. The tail MK5 is twice as wide, and vhdr settles in 1.84 us there and within 0.63 us
+   at the locked corners (``signoff sim ... startup``), with the loops' least phase margin
+   unchanged at 54.4 deg (``loop``).
+
 Header opened before vg1 under RF
    With -2 dBm at RFIN before EN rose, the header opened and the predriver drove about 100 ns
    before vg1 left 0 V. The secondary, unloaded, swung the sources below ground, and M1's Vds

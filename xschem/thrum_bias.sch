@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 1220 2080 0 1 {name=l157 lab=sh}
 C {devices/lab_pin.sym} 1180 2050 0 0 {name=l158 lab=dk}
 C {devices/lab_pin.sym} 1220 2050 0 1 {name=l159 lab=vdd}
 T {matched to mk3} 1245 2005 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2050 0 0 {name=MK5 L=4 W=8.9 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2050 0 0 {name=MK5 L=4 W=17.8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -405,7 +405,7 @@ C {devices/lab_pin.sym} 1620 2020 0 1 {name=l160 lab=tk}
 C {devices/lab_pin.sym} 1620 2080 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 1580 2050 0 0 {name=l162 lab=vn}
 C {devices/lab_pin.sym} 1620 2050 0 1 {name=l163 lab=vss}
-T {tail, 10 ua} 1645 2005 0 0 0.2 0.2 {}
+T {tail, 20 ua, slews cc out of the rail} 1645 2005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2050 0 0 {name=MK6 L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -43,6 +43,13 @@ column is the worst of the five corners, or of the eight or sixteen fixed-seed m
 each of the five corners for the mismatch rows. The margin is the distance from the worst figure
 to the limit.
 
+After that run the tail of the header loop's amplifier (MK5) was doubled, because the sign-off
+run of `signoff/thrum_cross.toml` found vhdr still moving 3 us after the supply step at ss,
+-40 C, 1.62 V with resistors and MIM low. With it the start-up settles within 0.63 us at the
+locked corners (0.65 us with mismatch) and 1.84 us at that crossing (`signoff sim ... startup`),
+and the loops' least phase margin stays 54.4 deg. The start-up figures below are from the run
+before that change.
+
 | Row | Limit | Typical | Worst | Where | Margin | Bench |
 |---|---|---|---|---|---|---|
 | Small-signal gain at 2.4 GHz | at least 12 dB | 15.69 dB | 13.94 dB | ss_hot | 1.94 dB | `sp` |
