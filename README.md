@@ -272,9 +272,11 @@ from `signoff sim ... --corner tt --samples 0 -j 1`, less about 11 s that each s
 spends holding the extracted netlists to the schematic, divided by the runs it made (the supply
 rows add runs at 1.62 and 1.98 V). In `signoff/thrum_pre.toml` DRC takes 22 s, LVS 10 s,
 extraction 9 s and the `stage` rows 14 s; in `signoff/thrum_out.toml` 15, 4, 4 and 6 s, and its
-planted fault 6 s. One `.ci/run` on a clean clone took 22.5 minutes of wall time on 8 cores:
-766 s for the rows of `signoff/thrum.toml`, 338 s for its planted faults, 154 s for
-`signoff/thrum_cross.toml` and about 1.5 minutes for the two cell configurations.
+planted fault 6 s. In release 0.3 one `.ci/run` on a clean clone took 22.5 minutes of wall time
+on 8 cores. The run of this release shared the machine with a mismatch run, so its times (2736 s
+for the rows of `signoff/thrum.toml`, 393 s for its faults, 518 s for `signoff/thrum_cross.toml`)
+are not a measure of CI's time. This release adds the `enable` and `idle` benches and the mismatch
+rows of `sp`, `startup` and the slow cold crossing.
 
 | Bench | What runs | CPU s |
 |---|---|---|
@@ -290,6 +292,8 @@ planted fault 6 s. One `.ci/run` on a clean clone took 22.5 minutes of wall time
 | `model` | the model's fit (AC, predriver and output-stage runs), the model's stepped drive and six share runs, and `drive` on the transistors | 109 |
 | `acpr` | the same fit, the model's stepped drive and one 20-tone run of 300 ns | 63 |
 | `tester` | test mode, 8 levels of 20 ns, and the tester procedure | 26 |
+| `enable` | EN rising with -2 dBm in, then TEST_EN cycled and EN falling | not measured |
+| `idle` | quiescent stage currents, short transient without RF | not measured |
 
 ## Pins
 
