@@ -110,16 +110,16 @@ These figures miss a limit outside the locked corners, and stand open in ``signo
 ================================= ==================================== ===================
 Figure                            Where                                Value and limit
 ================================= ==================================== ===================
-Output-stage device stress        ss, -40 C, 1.98 V, resistors and     2.008 V, at most
+Output-stage device stress        ss, -40 C, 1.98 V, resistors and     2.007 V, at most
                                   MIM low                              1.98 V
-PAE at P1dB, with mismatch        ss, -40 C, 1.98 V, resistors and     9.94% in one of 8
+PAE at P1dB, with mismatch        ss, -40 C, 1.98 V, resistors and     9.90% in one of 8
                                   MIM high                             samples, at least
                                                                        10%
 Tester's P1dB error, mismatch     ss_cold, one run of release 0.3      1.83 dB, at most
                                                                        1.5 dB
 ================================= ==================================== ===================
 
-The stress row means that the output stage's devices see up to 2.008 V at the top drive level at
+The stress row means that the output stage's devices see up to 2.007 V at the top drive level at
 that crossing, so the input drive must stay below -2 dBm there. The test mode still needs the
 part's own output power from an RF power meter for its one-point calibration, so a tester with a
 DC voltmeter alone cannot yet grade a part.

@@ -250,9 +250,9 @@ before the coils were centred.
 
 `signoff/pending`, which CI prints, lists what is not met:
 
-- the stress at the double crossing ss, -40 C, 1.98 V with resistors and MIM low, 2.008 V (2.037 V
+- the stress at the double crossing ss, -40 C, 1.98 V with resistors and MIM low, 2.007 V (2.037 V
   in release 0.3), whose three recorded attempts were made on the earlier bias;
-- PAE with mismatch at ss, -40 C, 1.98 V with resistors and MIM high, 9.94% in one sample of eight
+- PAE with mismatch at ss, -40 C, 1.98 V with resistors and MIM high, 9.90% in one sample of eight
   (P1dB with mismatch there now holds);
 - the tester's P1dB error with mismatch, 1.83 dB in one run of release 0.3 outside CI;
 - a test mode that grades a part with a DC voltmeter alone, which is not built: the tester still
