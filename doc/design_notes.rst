@@ -286,6 +286,40 @@ Bias currents spread with mismatch
    reference loop are four to eight times larger, and the vg1 replica is twelve fingers. Over 32
    samples at ss_hot the two currents spread 1.38 and 1.22% sigma (``drive``, earlier layout).
 
+Mismatch contributions read from vth
+   A first regression of the stage currents on each device's vth over the samples gave wrong
+   shares, because vth also moves with body effect and DIBL. Moving each device's delvto by one
+   sigma of its own area on a quiescent deck predicts every sample with a correlation of 0.997 to
+   0.999. On release 0.3's bias the three cascaded cap mirrors (MR4, MR6 to MR8) held 49 to 59% of
+   the predriver's variance and the core (MC1 to MC3) about 30%, and MG3 and MA6 held 93% of the
+   output stage's. On 16 samples the quiescent currents explain 99% or more of the variance of the
+   currents, supply power, P1dB and stress at P1dB, so the quiescent ``idle`` bench stands for them.
+
+Replica sense drop at ff_hot
+   The replica's current first dropped 0.36 V across RS at ff_hot, which put MR2 at its Vdsat. RS
+   is sized for 0.2 V at tt, and the predriver carries 25.0 to 25.8 times the replica over the
+   corners.
+
+Header loop oscillated
+   With 1.8 pF of Miller capacitance the header loop oscillated at ff_cold, vhdr swinging 0.4 to
+   1.2 V. 4.6 pF left 9.5 dB of gain margin, and 7 pF made the start-up at ss_cold 1.76 us. CC is
+   3.5 pF with RZ in series and a 40 uA sink MK7.
+
+Amplifier blind with the replica off
+   Holding the header off by removing the target fails, because the replica's nodes fall to about
+   0 V and the amplifier's nMOS pair turns off, and vdi reached 1.27 V at ss_cold before vg1 rose.
+   MQ7 holds vhdr at VDD directly.
+
+Slow start through the mirror gates
+   16 pF on oa with a 36 uA core delayed the release by 0.35 us. MA6 and MG1 are L = 2 um and the
+   core runs 72 uA a branch. A reference amplifier tail four times larger lowered that loop's
+   phase margin to 50 deg and its gain margin to 9.6 dB, so it was not kept.
+
+Cap no longer rose with the supply
+   The rebuilt loop first held the cap flat over the supply, which gave 6.10 dBm of P1dB and 9.31%
+   of PAE at ss_cold at 1.98 V. RV2, switched by MS9, adds a share that follows the supply and
+   recovers 6.95 dBm and 10.5% there.
+
 Header loop slow out of the rail
    At ss, -40 C, 1.62 V with resistors and MIM low the header is fully open, with vhdr at 0 V, and
    the 50 mV supply step of ``startup`` brings the loop out of the rail. vhdr was still moving

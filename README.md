@@ -180,10 +180,11 @@ of back-off at the five corners. Its result in the datasheet is from release 0.3
 again: ACPR is -30 dBc or less from 4 dB
 of back-off at every corner, and -26.0 dBc at ff_hot with no back-off.
 
-The planted fault replica_wide draws the vg1 replica in the bias with six fingers instead of
-four, so the output stage runs at about two thirds of its current. The model's own AM-PM (row
-model_ampm, at most 5 deg) then reads 6.75 deg at ss_cold and 9.29 deg at ss_hot, and the model
-still agrees with the transistors within 0.46 deg.
+The planted fault replica_wide draws the vg1 replica in the bias with 18 fingers instead of 12,
+so the output stage runs at about two thirds of its current. The model's own AM-PM (row
+model_ampm, at most 5 deg) then reads 9.57 deg at ss_hot (`signoff sim` on a patched copy, on the
+rebuilt bias before its amplifier's tail was doubled); release 0.3's six-of-four slip read 6.75 deg
+at ss_cold and 9.29 deg at ss_hot.
 
 ### The drawn cells
 
