@@ -282,18 +282,23 @@ mim -$c2_x $c2_y 17.2 h
 mim $c2_x $c2_y 17.2
 
 # bridges between the plates
+# the two bridges between a pair of turned MIM units, one above y and one below it
+proc bridges {plate_edge bottom_edge inner y near far} {
+    rect m4 [expr {-$plate_edge - 0.2}] [expr {$y + $near}] $inner [expr {$y + $far}]
+    rect m3 -$inner [expr {$y + $near}] [expr {$bottom_edge + 0.2}] [expr {$y + $far}]
+    stack -$inner [expr {$y + $near}] $inner [expr {$y + $far}]
+    rect m3 [expr {-$bottom_edge - 0.2}] [expr {$y - $far}] $inner [expr {$y - $near}]
+    rect m4 -$inner [expr {$y - $far}] [expr {$plate_edge + 0.2}] [expr {$y - $near}]
+    stack -$inner [expr {$y - $far}] $inner [expr {$y - $near}]
+}
+
 # Each bridge leaves one unit's top plate on met4 and reaches the other's bottom plate on met3,
 # changing layer in the middle: sp above, sn below.
 set plate_edge [expr {$c2_x - 9.135}]
 set cap_edge [expr {$c2_x - 9.33}]
 set bottom_edge [expr {$c2_x - 9.53}]
 set inner [expr {$cap_edge - 1.4}]
-rect m4 [expr {-$plate_edge - 0.2}] [expr {$c2_y + 2.0}] $inner [expr {$c2_y + 5.2}]
-rect m3 -$inner [expr {$c2_y + 2.0}] [expr {$bottom_edge + 0.2}] [expr {$c2_y + 5.2}]
-stack -$inner [expr {$c2_y + 2.0}] $inner [expr {$c2_y + 5.2}]
-rect m3 [expr {-$bottom_edge - 0.2}] [expr {$c2_y - 5.2}] $inner [expr {$c2_y - 2.0}]
-rect m4 -$inner [expr {$c2_y - 5.2}] [expr {$plate_edge + 0.2}] [expr {$c2_y - 2.0}]
-stack -$inner [expr {$c2_y - 5.2}] $inner [expr {$c2_y - 2.0}]
+bridges $plate_edge $bottom_edge $inner $c2_y 2.0 5.2
 
 # source ports
 set c2_bottom [expr {$c2_y - 8.6}]
@@ -311,12 +316,7 @@ set cd_top [expr {$cd_bottom + $cd_size}]
 set cd_plate_edge [expr {$cd_x - $cd_size / 2.0 - 0.535}]
 set cd_bottom_edge [expr {$cd_x - $cd_size / 2.0 - 0.93}]
 set cd_inner [expr {$cd_x - $cd_size / 2.0 - 0.73 - 1.4}]
-rect m4 [expr {-$cd_plate_edge - 0.2}] [expr {$cd_y + 0.4}] $cd_inner [expr {$cd_y + 3.6}]
-rect m3 -$cd_inner [expr {$cd_y + 0.4}] [expr {$cd_bottom_edge + 0.2}] [expr {$cd_y + 3.6}]
-stack -$cd_inner [expr {$cd_y + 0.4}] $cd_inner [expr {$cd_y + 3.6}]
-rect m3 [expr {-$cd_bottom_edge - 0.2}] [expr {$cd_y - 3.6}] $cd_inner [expr {$cd_y - 0.4}]
-rect m4 -$cd_inner [expr {$cd_y - 3.6}] [expr {$cd_plate_edge + 0.2}] [expr {$cd_y - 0.4}]
-stack -$cd_inner [expr {$cd_y - 3.6}] $cd_inner [expr {$cd_y - 0.4}]
+bridges $cd_plate_edge $cd_bottom_edge $cd_inner $cd_y 0.4 3.6
 port_label dp m4 [expr {-$cd_x - 2.5}] [expr {$cd_top - 0.6}] [expr {-$cd_x + 2.5}] $ring_top 3
 stack [expr {-$cd_x - 2.5}] [expr {$cd_top + 1.4}] [expr {-$cd_x + 2.5}] $ring_top
 port_label dn m4 [expr {$cd_x - 2.5}] [expr {$cd_top - 0.6}] [expr {$cd_x + 2.5}] $ring_top 4
