@@ -39,7 +39,8 @@ Pin         Direction Description
 RFIN        in        50 ohm single-ended RF input
 RFOUT       out       50 ohm single-ended RF output
 VDD, VSS    supply    1.62 to 1.98 V
-EN          in        driver enable, 1.8 V CMOS, high to run; may change with RF present
+EN          in        driver enable, 1.8 V CMOS, high to run; may rise from power-up and
+                      fall with RF present (see Operating conditions)
 TEST_EN     in        test mode, high turns the detector on
 DET, DETREF out       detector and replica DC outputs, for a voltmeter of 10 Mohm or more
 =========== ========= ==================================================================
@@ -55,7 +56,10 @@ Temperature                 -40 to 85 C
 Carrier frequency           2.400 to       the coils are centred on the band
                             2.4835 GHz
 Available input power       up to -2 dBm   the output-stage devices stay at or below
-                                           1.98 V of Vds, Vgs and Vgd there
+                                           1.98 V of Vds, Vgs and Vgd there, except
+                                           just after EN rises again after it has
+                                           fallen, which at -2 dBm takes them above
+                                           1.98 V at ff_cold and at ss, -40 C, 1.98 V
 Source and load             50 ohm
 =========================== ============== ==============================================
 
@@ -120,9 +124,10 @@ Tester's P1dB error, mismatch     ss_cold, one run of release 0.3      1.83 dB, 
 ================================= ==================================== ===================
 
 The stress row means that the output stage's devices see up to 2.007 V at the top drive level at
-that crossing, so the input drive must stay below -2 dBm there. The test mode still needs the
-part's own output power from an RF power meter for its one-point calibration, so a tester with a
-DC voltmeter alone cannot yet grade a part.
+that crossing, and more when EN rises again with RF present, so the input drive must stay
+below -2 dBm there. The test mode still needs the part's own output power from an RF power
+meter for its one-point calibration, so a tester with a DC voltmeter alone cannot yet grade a
+part.
 
 Typical performance
 -------------------

@@ -390,8 +390,8 @@ Fourth review
 -------------
 
 The fourth review took release 0.3 beyond the fixed-seed samples and the capacitance-only
-extraction, as a user of the IP would meet it in silicon. Cases 1 to 6 were found by running it.
-Cases 7 to 14 come from a reader who had no part in the rebuilt bias and had only the
+extraction, as a user of the IP would meet it in silicon. Cases 1 to 6 and 15 were found by
+running it. Cases 7 to 14 come from a reader who had no part in the rebuilt bias and had only the
 specification, the plan and the bias, predriver, output-stage and top-level netlists, read before
 the bias's last retune. That reader worked cases by hand and with small decks of its own, and did
 not read the design notes or the benches.
@@ -531,6 +531,13 @@ not read the design notes or the benches.
      - cosmetic
      - None.
      - None.
+     - no
+   * - 15
+     - EN raised again after falling, with -2 dBm in, overshoots the header loop, taking the output
+       stage above 1.98 V at ff_cold and ss, -40 C, 1.98 V.
+     - device stress
+     - Documented.
+     - None. ``enable`` raises EN once.
      - no
 
 Changes since the reviews

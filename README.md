@@ -24,9 +24,9 @@ or lumped models.
 This is release 0.4, part one. It takes the design of release 0.3 beyond its eight fixed-seed
 samples and its capacitance-only extraction. The bias is rebuilt so that the predriver's and the
 output stage's currents hold over mismatch, the header opens only once vg1 is up so that EN can
-change with RF present, each layout script computes the resistance of its RF wiring and the
-benches simulate it, the coils are centred on the whole 2.400 to 2.4835 GHz band, and
-`make yield` turns 64 fixed-seed mismatch samples at four corners into the tables of
+rise from power-up and fall with RF present, each layout script computes the resistance of its
+RF wiring and the benches simulate it, the coils are centred on the whole 2.400 to 2.4835 GHz
+band, and `make yield` turns 64 fixed-seed mismatch samples at four corners into the tables of
 `doc/yield.rst`.
 
 ## Results
@@ -237,10 +237,11 @@ in release 0.3. Supply power at tt is 48.6 mW mean with 0.76 mW sigma. The bindi
 sigma are least for AM-PM at ss_hot (3.3 sigma) and the stress at ss_cold (4.4 sigma), and
 supply power at tt lies 1.8 sigma inside 50 mW.
 
-The header opens only once vg1 is up, so EN may rise or fall with RF present. The `enable` bench
-applies the top drive level (-2 dBm available) before EN rises, cycles TEST_EN and lowers EN, and
-the output-stage stress over the whole run is at most 1.93 V (ss_cold), against 2.016 V at ff_hot
-before the hold.
+The header opens only once vg1 is up, so EN may rise from power-up or fall with RF present. The
+`enable` bench applies the top drive level (-2 dBm available) before EN rises, cycles TEST_EN and
+lowers EN, and the output-stage stress over the whole run is at most 1.93 V (ss_cold), against
+2.016 V at ff_hot before the hold. Raised again after it has fallen, with -2 dBm present, EN takes
+the stress above 1.98 V at ff_cold and at ss, -40 C, 1.98 V. The `enable` bench raises EN once.
 
 `sp` sweeps 2.400 to 2.4835 GHz in 0.5 MHz steps and prints the least gain and the worst S11 over
 the band. The least gain is 13.31 dB at ss_hot, 12.73 dB at the double crossing ff, 85 C, 1.62 V
